@@ -1,0 +1,42 @@
+andpowerloop closed loop from enable through calibration to bursts at +10, 0, -10 and -15 dBm
+.include ../spice/andpowerloop.spice
+.include sources.spice
+.param vdd=1.8 vbat=3.6
+.model cal_sar_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal_sar"]
+
+* supplies and reference current
+vddsrc vdd 0 {vdd}
+vbatsrc vbat 0 {vbat}
+iref vdd iref 10u
+
+* drive and load; RF is present before TXEN rises
+xrf rfinp rfinn rf_drive ratio=2.828 trf=211u
+rload rfout 0 50
+
+* set level: zero at the TXEN edge, then +10, 0, -10 and -15 dBm, back to zero before TXEN falls
+vhalf half 0 pwl(0 0 211.7u 0 212u 0.5 214u 0.5 214.02u 0.158114 215.5u 0.158114 215.52u 0.05
++ 217u 0.05 217.02u 0.028117 218.5u 0.028117 218.6u 0)
+xset vsetp vsetn vcm half set_level
+
+* clock stops after calibration: TXEN must work without it
+vclk clk 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u 212)
+ven en 0 pwl(0 0 1u 0 1.002u {vdd})
+vtxen txen 0 pwl(0 0 211.5u 0 211.502u {vdd} 218.8u {vdd} 218.802u 0)
+vtrimovr trimovr 0 0
+vtrimin trimin 0 0
+
+xdut vbat vdd 0 rfinp rfinn rfout vsetp vsetn vcm iref en txen clk trimovr
++ trimin trimin trimin trimin trimin trimin caldone trim5 trim4 trim3 trim2 trim1 trim0 andpowerloop
+
+.options num_threads=1
+.tran 10n 219.2u 0 20n
+.control
+set wr_singlescale
+set wr_vecnames
+save v(rfout) v(vsetp) v(vsetn) v(txen) v(xdut.vctrl) v(vbat) v(vdd) i(vbatsrc) i(vddsrc)
+run
+let vset = v(vsetp) - v(vsetn)
+let supply = -(v(vbat) * i(vbatsrc) + v(vdd) * i(vddsrc))
+wrdata loop.dat v(rfout) vset v(txen) v(xdut.vctrl) supply
+.endc
+.end

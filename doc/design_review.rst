@@ -1,0 +1,152 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+requirements and the plan. Each finding below was worked as a concrete case,
+the plan was changed, and the change is carried by the circuit, the logic or a
+bench. A second set of cases (S1 to S6) was raised later against the plan and
+is tracked the same way. Status is as of the last full sign-off run named in
+the README.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run
+   * - R1
+     - vrep on the non-inverting input reverses the loop, so vctrl runs to a
+       rail at +10 dBm for any error.
+     - blocker
+     - vdet drives the non-inverting side of the balanced integrator and vrep
+       the inverting side. The comparator and the keep-bit rule follow the same
+       sign (a bit is kept while vctrl rises).
+     - loop bench (drift_above_v_per_us must be negative), step bench
+   * - R2
+     - With a fixed bias the detector's sensitivity rises 2.5 times at -40 C and
+       vdet falls below the error amplifier's input range at +10 dBm.
+     - blocker
+     - The detector bias holds the sensitivity within 1.6:1 over corners, and
+       the error amplifier's input stage covers 0.6 to 1.5 V.
+     - detector bench (vout_m10_mv, vdet_p10_v), erramp bench at 0.6 and 1.5 V
+   * - R3
+     - Steering each trim unit between the two loads doubles the step seen by
+       the loop.
+     - major
+     - Every offset, step and range is referred to vdet - vrep.
+     - trimdac bench on vdet - vrep; the trim-step test of the step
+       measurement catches a factor of 2
+   * - R4
+     - A half-step element pulling with the code leaves the kept code up to
+       0.75 mV off.
+     - major
+     - The half-step element raises vdet - vrep, against increasing code, so
+       the kept code lands within half a step.
+     - startcal residual_mv; the logic bench with kept codes on the offset grid
+       is not built yet
+   * - R5
+     - Full-scale current from a resistor V-to-I spreads 1.45 times, which
+       stresses the cascodes at ff_cold and 4.2 V.
+     - major
+     - Full-scale control current is clamped at a multiple of IBIAS, drivers
+       run class AB and the secondaries are tuned.
+     - maxout vds_peak_v at 4.2 V, maxout pout_dbm at ss_hot, loop
+       power_p10_mw
+   * - R6
+     - The residual offset needs the drift at the kept code and at a neighbour,
+       but nothing could change the code after calibration.
+     - major
+     - cal_sar has a trim override (TRIMOVR, TRIMIN[5:0]).
+     - startcal bench; residual tests with the neighbour above and below
+   * - R7
+     - At burst edges the square-law loop is slow and the integrator winds
+       into the V-to-I dead zone, so the first burst starts near full power.
+     - major
+     - TXEN low forces zero forward current and parks the integrator at the
+       V-to-I threshold; the logic parks it at CALDONE too.
+     - loop bench pout_txen_low_dbm; model bursts not built yet
+   * - R8
+     - Loop-gain spread over corners as well as level leaves too little phase
+       margin at the fastest corner.
+     - major
+     - Forward gain is set by ratios (IBIAS clamp, resistor-ratio V-to-I) and
+       the non-dominant poles are budgeted at the highest crossover.
+     - step bench at ss_hot and ff_cold
+   * - R9
+     - At -10 dBm the biasgen diode carries only a few microamps and its gate
+       pole falls onto the crossover.
+     - major
+     - Each biasgen drives the driver gates through a follower with a
+       standing current.
+     - step bench at -10 dBm (settle_min_us, overshoot_min_db)
+   * - R10
+     - The CI time budget assumed 1 ms a time point.
+     - major
+     - startcal simulates only the blocks that act during calibration, with
+       coarse steps; the RF benches keep their RF phase short.
+     - the timed sign-off run printed by .ci/run
+   * - R11
+     - The detector offset grows 1.5 times at -40 C with a fixed bias.
+     - minor
+     - Pre-trim offset is budgeted at 2.2 mV sigma at the most sensitive
+       corner, with the constant-sensitivity bias of R2.
+     - startcal offset_before_mv over the mismatch set
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run
+   * - S1
+     - A common-mode error of the set-level source enters only the replica
+       pair and becomes offset beyond the trim range.
+     - major
+     - The detector pair's gates are biased through a network equal to the
+       replica's, fed from the midpoint of VSETP and VSETN.
+     - detector bench cm_offset_mv
+   * - S2
+     - No closed-loop row runs with the extracted core, so a tap capacitance
+       that moves the divider ratio ships unseen.
+     - major
+     - Not built yet: the core is not drawn. Once it is, loop, step, startcal
+       and maxout take the extracted detcore.
+     - pending
+   * - S3
+     - Clamping the bias current does not bound the RF swing, so ff_cold at
+       4.2 V can exceed the stress limit while ss_hot just reaches +10 dBm.
+     - major
+     - Not built yet: a set-level clamp inside the IP is planned.
+     - maxout vds_peak_v at 4.2 V (pending)
+   * - S4
+     - The error amplifier's offset has no budget, so the trim range holds
+       fewer sigmas than planned.
+     - major
+     - The offset budget is shared: about 1.8 mV sigma for the detector and
+       1.2 mV for the error amplifier.
+     - startcal offset_before_mv over the mismatch set
+   * - S5
+     - TXEN raised before RF lets the integrator wind up, so the output jumps
+       when RF arrives.
+     - major
+     - RF must be present and the set level zero when TXEN rises. The benches
+       keep that order.
+     - loop and step benches
+   * - S6
+     - If TXEN were registered on CLK, stopping the clock after CALDONE would
+       leave the forward path on.
+     - major
+     - After CALDONE, TXEN drives fwd_en and park through gates only.
+     - logic bench with the clock stopped is not built yet

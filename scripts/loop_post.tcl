@@ -1,0 +1,46 @@
+source [file join [file dirname [info script]] measure.tcl]
+
+set folder [expr {$argc ? [lindex $argv 0] : $env(SIGNOFF_DIR)}]
+set rows [measure::read_table [file join $folder loop.dat] 6]
+foreach {index name} {0 times 1 rfout 2 vset 3 txen 4 vctrl 5 supply} {
+    set $name [measure::column $rows $index]
+}
+
+# rf phase only
+set burst [measure::rise_time $times $txen 0.9]
+set first [lsearch -sorted -real -bisect $times [expr {$burst - 0.2e-6}]]
+foreach name {times rfout vset txen vctrl supply} {
+    set $name [lrange [set $name] $first end]
+}
+set series [measure::period_power $times $rfout 900e6]
+
+# level errors
+set levels {err_p10_db 10 err_0_db 0 err_m10_db -10 err_m15_db -15}
+set errors [measure::level_errors $series $times $vset $txen $levels 0.4e-6]
+foreach {name nominal} $levels {
+    if {![dict exists $errors $name]} {
+        error "loop: no held set level of $nominal dBm in the record"
+    }
+    measure::say $name [lindex [dict get $errors $name] 0]
+}
+set main {}
+foreach name {err_p10_db err_0_db err_m10_db} {
+    lappend main [lindex [dict get $errors $name] 0]
+}
+measure::say worst_err_db [measure::worst_magnitude $main]
+
+# supply power while holding +10 dBm
+lassign [dict get $errors err_p10_db] error from to
+measure::say power_p10_mw [expr {1e3 * [measure::mean_between $times $supply $from $to]}]
+
+# integrator drift just after the set level falls below the output
+set drift_from [expr {$to + 20e-9}]
+measure::say drift_above_v_per_us [expr {1e-6 * [measure::slope_between $times $vctrl $drift_from [expr {$drift_from + 100e-9}]]}]
+
+# output with TXEN low
+set end [lindex $times end]
+measure::say pout_txen_low_dbm [measure::dbm [measure::window_power $series [expr {$end - 0.3e-6}] $end]]
+
+# time points per RF period in the +10 dBm window
+set points [expr {[lsearch -sorted -real -bisect $times $to] - [lsearch -sorted -real -bisect $times $from]}]
+measure::say rf_points_per_period [expr {$points / (($to - $from) * 900e6)}]

@@ -1,0 +1,203 @@
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] .. scripts measure.tcl]
+
+set cases [file join [file dirname [info script]] cases]
+
+proc sine_record {amplitude frequency periods {points 32} {second 0.0} {third 0.0}} {
+    set times {}
+    set values {}
+    set pi [expr {acos(-1)}]
+    set count [expr {$periods * $points}]
+    for {set i 0} {$i <= $count} {incr i} {
+        set t [expr {$i / double($points) / $frequency}]
+        set w [expr {2 * $pi * $frequency * $t}]
+        lappend times $t
+        lappend values [expr {$amplitude * sin($w) + $second * sin(2 * $w) + $third * sin(3 * $w)}]
+    }
+    return [list $times $values]
+}
+
+# a first-order level series in dBm from before to after at the step
+proc level_series {before after step tau {end 3e-6} {period 1e-9}} {
+    set series {}
+    for {set t $period} {$t <= $end} {set t [expr {$t + $period}]} {
+        if {$t <= $step} {
+            set level $before
+        } else {
+            set x [expr {($t - $step) / $tau}]
+            set level [expr {$after + ($before - $after) * exp(-$x)}]
+        }
+        lappend series [list $t [expr {1e-3 * pow(10, $level / 10.0)}]]
+    }
+    return $series
+}
+
+test power-known {a 1 V sine into 50 ohm is 10 mW} -body {
+    lassign [sine_record 1.0 900e6 20] times values
+    set series [measure::period_power $times $values 900e6]
+    format %.3f [measure::dbm [measure::window_power $series 0 1]]
+} -result 10.000
+
+test power-count {twenty whole periods give twenty powers} -body {
+    lassign [sine_record 0.1 900e6 20] times values
+    llength [measure::period_power $times $values 900e6]
+} -result 20
+
+test power-coarse {a sine on 12 unequal points a period still reads within 0.1 dB} -body {
+    lassign [sine_record 0.316 900e6 10 12] times values
+    set level [measure::dbm [measure::window_power [measure::period_power $times $values 900e6] 0 1]]
+    expr {abs($level - (10 + 20 * log10(0.316))) < 0.1}
+} -result 1
+
+test level-dbm {set levels map to dBm} -body {
+    list [format %.2f [measure::set_level_dbm 1.0]] [format %.2f [measure::set_level_dbm 0.1]]
+} -result {10.00 -10.00}
+
+test level-zero {a zero set level has no dBm} -body {
+    measure::set_level_dbm 0.0
+} -returnCodes error -match glob -result {*not a level*}
+
+test settle-up {first-order rise, 0.5 dB band} -body {
+    set series [level_series 7.0 10.0 1e-6 100e-9]
+    # 3 dB error decays to 0.5 dB after tau ln 6
+    set expected [expr {100e-9 * log(6.0)}]
+    set measured [measure::settle_time $series 1e-6 10.0 0.5]
+    expr {abs($measured - $expected) < 1.5e-9}
+} -result 1
+
+test settle-down {the same for a falling step} -body {
+    set series [level_series -7.0 -10.0 1e-6 50e-9]
+    set measured [measure::settle_time $series 1e-6 -10.0 0.5]
+    expr {abs($measured - 50e-9 * log(6.0)) < 1.5e-9}
+} -result 1
+
+test settle-edge {the step time counts: a later step edge gives a shorter figure} -body {
+    set series [level_series 7.0 10.0 1e-6 100e-9]
+    set early [measure::settle_time $series 1e-6 10.0 0.5]
+    set late [measure::settle_time $series 1.05e-6 10.0 0.5]
+    expr {abs(($early - $late) - 50e-9) < 1.5e-9}
+} -result 1
+
+proc listed_series {levels {period 1e-9}} {
+    set series {}
+    set t 0.0
+    foreach level $levels {
+        set t [expr {$t + $period}]
+        lappend series [list $t [expr {1e-3 * pow(10, $level / 10.0)}]]
+    }
+    return $series
+}
+
+test overshoot-up {a rising step that passes its final level} -body {
+    set series [listed_series {7 7 7 9 10.8 10.3 9.9 10 10 10}]
+    list [format %.3f [measure::overshoot $series 3.5e-9 10.0 1]] [format %.3f [measure::overshoot $series 3.5e-9 10.0 -1]]
+} -result {0.800 1.000}
+
+test overshoot-down {a falling step that passes below its final level counts in its own direction} -body {
+    set series [listed_series {-7 -7 -7 -9 -10.6 -10.2 -9.8 -10 -10 -10}]
+    list [format %.3f [measure::overshoot $series 3.5e-9 -10.0 -1]] [format %.3f [measure::overshoot $series 3.5e-9 -10.0 1]]
+} -result {0.600 1.000}
+
+test overshoot-none {a monotonic step has none} -body {
+    format %.3f [measure::overshoot [level_series 7.0 10.0 1e-6 100e-9] 1e-6 10.0 1]
+} -result 0.000
+
+test overshoot-direction {a direction is a sign} -body {
+    measure::overshoot [level_series 7.0 10.0 1e-6 100e-9] 1e-6 10.0 0
+} -returnCodes error -match glob -result {*direction*}
+
+test harmonics-known {harmonic amplitudes of a known signal} -body {
+    lassign [sine_record 1.0 900e6 12 64 0.05 0.02] times values
+    lmap amplitude [measure::harmonics $times $values 900e6 [expr {2 / 900e6}] 10] {format %.3f $amplitude}
+} -result {1.000 0.050 0.020}
+
+test harmonics-short {a record shorter than the window fails} -body {
+    lassign [sine_record 1.0 900e6 4] times values
+    measure::harmonics $times $values 900e6 0 10
+} -returnCodes error -match glob -result {*does not cover*}
+
+test worst-order {the worst magnitude does not depend on order} -body {
+    list [measure::worst_magnitude {0.3 -1.2 0.5}] [measure::worst_magnitude {0.5 -1.2 0.3}] \
+        [measure::worst_magnitude {1.1 0.2 -0.4}] [measure::worst_magnitude {-0.4 0.2 1.1}]
+} -result {1.2 1.2 1.1 1.1}
+
+test trim-step {one code moves vdet - vrep by both loads} -body {
+    set vdet {}
+    set vrep {}
+    for {set code 0} {$code < 64} {incr code} {
+        # 0.2 mV a code on each load, opposite ways
+        lappend vdet [expr {1.45 - 0.2e-3 * ($code - 31.5)}]
+        lappend vrep [expr {1.45 + 0.2e-3 * ($code - 31.5)}]
+    }
+    format %.4f [expr {1e3 * [measure::trim_step $vdet $vrep]}]
+} -result 0.4000
+
+test trim-step-sign {a trim that raises vdet - vrep with code gives a negative step} -body {
+    set vdet {}
+    set vrep {}
+    for {set code 0} {$code < 64} {incr code} {
+        lappend vdet [expr {1.45 + 0.2e-3 * $code}]
+        lappend vrep 1.45
+    }
+    format %.4f [expr {1e3 * [measure::trim_step $vdet $vrep]}]
+} -result -0.2000
+
+test trim-step-short {a sweep that misses codes fails} -body {
+    measure::trim_step {1 2 3} {1 2 3}
+} -returnCodes error -match glob -result {*64 codes*}
+
+test residual-above {kept code with its upper neighbour} -body {
+    # offset(c) = 9.9 mV - 0.4 mV (c - 31.5), drift = 1e7 * offset
+    set gain 1e7
+    foreach code {56 57} {
+        set trimmed($code) [expr {9.9e-3 - 0.4e-3 * ($code - 31.5)}]
+    }
+    lassign [measure::residual [expr {$gain * $trimmed(56)}] [expr {$gain * $trimmed(57)}] \
+                 [expr {$trimmed(56) + 0.01}] [expr {$trimmed(57) + 0.01}] 56 57] offset before step
+    list [format %.4f [expr {1e3 * $offset}]] [format %.3f [expr {1e3 * $before}]] [format %.3f [expr {1e3 * $step}]]
+} -result {0.1000 9.900 0.400}
+
+test residual-below {kept code with its lower neighbour gives the same offset} -body {
+    set gain 3e6
+    foreach code {20 21} {
+        set trimmed($code) [expr {-4.5e-3 - 0.4e-3 * ($code - 31.5)}]
+    }
+    lassign [measure::residual [expr {$gain * $trimmed(21)}] [expr {$gain * $trimmed(20)}] \
+                 $trimmed(21) $trimmed(20) 21 20] offset before
+    list [format %.4f [expr {1e3 * $offset}]] [format %.3f [expr {1e3 * $before}]]
+} -result {-0.3000 -4.500}
+
+test residual-flat {equal drifts mean the trim did nothing} -body {
+    measure::residual 1.0 1.0 0.0 -0.4e-3 30 31
+} -returnCodes error -match glob -result {*equal drifts*}
+
+test residual-far {a neighbour two codes away is refused} -body {
+    measure::residual 1.0 2.0 0.0 -0.8e-3 30 32
+} -returnCodes error -match glob -result {*not next*}
+
+test residual-against {drift that rises with code is a reversed loop} -body {
+    measure::residual 1.0 2.0 0.0 -0.4e-3 30 31
+} -returnCodes error -match glob -result {*against*}
+
+test table-missing {a missing file fails} -body {
+    measure::read_table [file join $cases no_such_file.dat]
+} -returnCodes error -match glob -result {*no file*}
+
+test table-garbled {a garbled number fails} -body {
+    measure::read_table [file join $cases garbled.dat]
+} -returnCodes error -match glob -result {*unreadable*}
+
+test table-empty {a header alone fails} -body {
+    measure::read_table [file join $cases header_only.dat]
+} -returnCodes error -match glob -result {*no data*}
+
+test table-short-row {a cut-off row fails} -body {
+    measure::read_table [file join $cases short_row.dat]
+} -returnCodes error -match glob -result {*columns*}
+
+test say-nan {a figure that is no number is not printed} -body {
+    measure::say settle_max_us nan
+} -returnCodes error -match glob -result {*not a number*}
+
+cleanupTests

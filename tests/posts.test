@@ -1,0 +1,235 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set pi [expr {acos(-1)}]
+
+proc run_post {script folder} {
+    set output [exec tclsh [file join $::root scripts $script] $folder 2>@1]
+    set figures {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+proc figure {figures name {digits 2}} {
+    format %.${digits}f [dict get $figures $name]
+}
+
+proc write_rows {path header rows} {
+    set handle [open $path w]
+    puts $handle $header
+    foreach row $rows {
+        puts $handle $row
+    }
+    close $handle
+}
+
+# piecewise set level (V), output amplitude (V) and extras against time
+proc loop_record {folder levels} {
+    set rows {}
+    set step [expr {1.0 / 900e6 / 32}]
+    for {set t 0.0} {$t <= 3.6e-6} {set t [expr {$t + $step}]} {
+        set vset 0.0
+        set amplitude 0.001
+        foreach {start end volts error_db} $levels {
+            if {$t >= $start && $t < $end} {
+                set vset $volts
+                set amplitude [expr {$volts * pow(10, $error_db / 20.0)}]
+            }
+        }
+        set txen [expr {$t >= 0.3e-6 && $t < 3.35e-6 ? 1.8 : 0.0}]
+        set vctrl [expr {$t < 1.2e-6 ? 1.0 : max(0.4, 1.0 - 2e6 * ($t - 1.2e-6))}]
+        set supply [expr {$t >= 0.5e-6 && $t < 1.2e-6 ? 0.06 : 0.02}]
+        lappend rows [list $t [expr {$amplitude * sin(2 * $::pi * 900e6 * $t)}] $vset $txen $vctrl $supply]
+    }
+    write_rows [file join $folder loop.dat] "time v(rfout) vset v(txen) v(vctrl) supply" $rows
+}
+
+test loop-known {level errors, worst, power, drift and TXEN-low output of a known record} -setup {
+    set folder [makeDirectory loop_known]
+    loop_record $folder {0.5e-6 1.2e-6 1.0 0.3 1.2e-6 1.9e-6 0.31623 -0.2 1.9e-6 2.6e-6 0.1 -0.7 2.6e-6 3.3e-6 0.056234 1.1}
+} -body {
+    set figures [run_post loop_post.tcl $folder]
+    list [figure $figures err_p10_db] [figure $figures err_0_db] [figure $figures err_m10_db] [figure $figures err_m15_db] \
+        [figure $figures worst_err_db] [figure $figures power_p10_mw 1] [figure $figures drift_above_v_per_us 1] \
+        [figure $figures pout_txen_low_dbm 0]
+} -cleanup {
+    removeDirectory loop_known
+} -result {0.30 -0.20 -0.70 1.10 0.70 60.0 -2.0 -50}
+
+test loop-worst-order {the worst error is the same whichever level holds it} -setup {
+    set folder [makeDirectory loop_order]
+    loop_record $folder {0.5e-6 1.2e-6 1.0 -0.7 1.2e-6 1.9e-6 0.31623 0.2 1.9e-6 2.6e-6 0.1 0.3 2.6e-6 3.3e-6 0.056234 0.0}
+} -body {
+    figure [run_post loop_post.tcl $folder] worst_err_db
+} -cleanup {
+    removeDirectory loop_order
+} -result 0.70
+
+test loop-missing-level {a record without the -10 dBm level fails} -setup {
+    set folder [makeDirectory loop_missing]
+    loop_record $folder {0.5e-6 1.2e-6 1.0 0.3 1.2e-6 1.9e-6 0.31623 -0.2 2.6e-6 3.3e-6 0.056234 1.1}
+} -body {
+    run_post loop_post.tcl $folder
+} -cleanup {
+    removeDirectory loop_missing
+} -returnCodes error -match glob -result {*-10 dBm*}
+
+test loop-no-file {a run that wrote nothing fails} -setup {
+    set folder [makeDirectory loop_empty]
+} -body {
+    run_post loop_post.tcl $folder
+} -cleanup {
+    removeDirectory loop_empty
+} -returnCodes error -match glob -result {*no file*}
+
+# level in dB against time from each step: first order up, damped ring down
+proc step_level {t} {
+    set tau_up 80e-9
+    set tau_down 100e-9
+    set omega [expr {2 * $::pi / 400e-9}]
+    if {$t < 0.3e-6} {
+        return {}
+    } elseif {$t < 1.3e-6} {
+        return 7.0
+    } elseif {$t < 2.3e-6} {
+        return [expr {10.0 - 3.0 * exp(-($t - 1.3e-6) / $tau_up)}]
+    } elseif {$t < 3.3e-6} {
+        return -7.0
+    } else {
+        set x [expr {$t - 3.3e-6}]
+        return [expr {-10.0 + 3.0 * exp(-$x / $tau_down) * cos($omega * $x)}]
+    }
+}
+
+proc step_record {folder} {
+    set rows {}
+    set step [expr {1.0 / 900e6 / 32}]
+    for {set t 0.0} {$t <= 4.3e-6} {set t [expr {$t + $step}]} {
+        set level [step_level $t]
+        if {$level eq ""} {
+            set vset 0.0
+            set amplitude 0.001
+        } else {
+            set amplitude [expr {pow(10, ($level - 10.0) / 20.0)}]
+            set vset [expr {$t < 1.3e-6 ? 0.70795 : ($t < 2.3e-6 ? 1.0 : ($t < 3.3e-6 ? 0.14125 : 0.1))}]
+        }
+        set txen [expr {$t >= 0.2e-6 ? 1.8 : 0.0}]
+        lappend rows [list $t [expr {$amplitude * sin(2 * $::pi * 900e6 * $t)}] $vset $txen]
+    }
+    write_rows [file join $folder step.dat] "time v(rfout) vset v(txen)" $rows
+}
+
+test step-known {settling and overshoot of a known rise and a known ringing fall} -setup {
+    set folder [makeDirectory step_known]
+    step_record $folder
+} -body {
+    set figures [run_post step_post.tcl $folder]
+    # rise: 80 ns ln 6; fall: first entry into the band near 76.7 ns, ring peak 0.491 dB below
+    list [expr {abs([dict get $figures settle_max_us] - 0.1433) < 0.003}] [figure $figures overshoot_max_db] \
+        [expr {abs([dict get $figures settle_min_us] - 0.0767) < 0.003}] [figure $figures overshoot_min_db]
+} -cleanup {
+    removeDirectory step_known
+} -result {1 0.00 1 0.49}
+
+proc startcal_record {folder kept} {
+    # total loop offset 3.9 mV - 0.4 mV (code - 31.5), of which 1.5 mV is the amplifier's
+    set neighbour [expr {$kept ^ 1}]
+    set rows {}
+    for {set i 0} {$i <= 4440} {incr i} {
+        set t [expr {$i * 50e-9}]
+        set en [expr {$t >= 1e-6 ? 1.8 : 0.0}]
+        set caldone [expr {$t >= 209.3e-6 ? 1.8 : 0.0}]
+        set txen [expr {($t >= 213e-6 && $t < 216e-6) || $t >= 219e-6 ? 1.8 : 0.0}]
+        set override [expr {$t >= 216.5e-6 ? 1.8 : 0.0}]
+        set code [expr {$t < 209.3e-6 ? 32 : ($override > 0 ? $neighbour : $kept)}]
+        set total [expr {3.9e-3 - 0.4e-3 * ($code - 31.5)}]
+        set vdiff [expr {$total - 1.5e-3}]
+        if {$t >= 213e-6 && $t < 216e-6} {
+            set vctrl [expr {0.6 + 1e4 * $total * ($t - 213e-6)}]
+        } elseif {$t >= 219e-6} {
+            set vctrl [expr {0.6 + 1e4 * $total * ($t - 219e-6)}]
+        } else {
+            set vctrl 0.6
+        }
+        set row [list $t $en $caldone $txen $override $vctrl $vdiff]
+        for {set bit 5} {$bit >= 0} {incr bit -1} {
+            lappend row [expr {($code >> $bit) & 1 ? 1.8 : 0.0}]
+        }
+        lappend rows $row
+    }
+    write_rows [file join $folder startcal.dat] "time en caldone txen trimovr vctrl vdiff t5 t4 t3 t2 t1 t0" $rows
+}
+
+test startcal-upper {residual and offset before trim with the neighbour above} -setup {
+    set folder [makeDirectory startcal_upper]
+    startcal_record $folder 40
+} -body {
+    set figures [run_post startcal_post.tcl $folder]
+    list [figure $figures cal_time_us 1] [figure $figures trim_code 0] [figure $figures residual_mv 3] \
+        [figure $figures offset_before_mv 3] [figure $figures trim_step_mv 3]
+} -cleanup {
+    removeDirectory startcal_upper
+} -result {208.3 40 0.500 3.900 0.400}
+
+test startcal-lower {the same loop with the neighbour below} -setup {
+    set folder [makeDirectory startcal_lower]
+    startcal_record $folder 41
+} -body {
+    set figures [run_post startcal_post.tcl $folder]
+    list [figure $figures trim_code 0] [figure $figures residual_mv 3] [figure $figures offset_before_mv 3]
+} -cleanup {
+    removeDirectory startcal_lower
+} -result {41 0.100 3.900}
+
+proc maxout_record {folder peaks} {
+    set rows {}
+    set step [expr {1.0 / 900e6 / 64}]
+    for {set t 0.0} {$t <= 1e-6} {set t [expr {$t + $step}]} {
+        set w [expr {2 * $::pi * 900e6 * $t}]
+        set row [list $t [expr {1.1 * sin($w) + 0.05 * sin(2 * $w) + 0.03 * sin(3 * $w)}]]
+        foreach peak $peaks {
+            lappend row [expr {3.6 + ($peak - 3.6) * sin($w)}]
+        }
+        lappend rows $row
+    }
+    write_rows [file join $folder maxout.dat] "time v(rfout) vds..." $rows
+}
+
+test maxout-known {power, harmonics and peak drain voltage of a known record} -setup {
+    set folder [makeDirectory maxout_known]
+    maxout_record $folder {4.1 4.6}
+} -body {
+    set figures [run_post maxout_post.tcl $folder]
+    list [figure $figures pout_dbm] [figure $figures h2_dbc] [figure $figures h3_dbc] [figure $figures vds_peak_v]
+} -cleanup {
+    removeDirectory maxout_known
+} -result {10.84 -26.85 -31.29 4.60}
+
+test maxout-order {the peak does not depend on which device holds it} -setup {
+    set folder [makeDirectory maxout_order]
+    maxout_record $folder {4.6 4.1 3.9}
+} -body {
+    figure [run_post maxout_post.tcl $folder] vds_peak_v
+} -cleanup {
+    removeDirectory maxout_order
+} -result 4.60
+
+test trimdac-known {step of a known sweep on both loads} -setup {
+    set folder [makeDirectory trimdac_known]
+    set rows {}
+    for {set code 0} {$code < 64} {incr code} {
+        lappend rows [list $code [expr {1.45 - 0.21e-3 * ($code - 31.5)}] [expr {1.45 + 0.19e-3 * ($code - 31.5)}]]
+    }
+    write_rows [file join $folder trimdac.dat] "code vdet vrep" $rows
+} -body {
+    figure [run_post trimdac_post.tcl $folder] step_mv 3
+} -cleanup {
+    removeDirectory trimdac_known
+} -result 0.400
+
+cleanupTests
