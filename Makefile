@@ -4,6 +4,8 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CORNERS := tt ss_cold ss_hot ff_cold
 CORNER_BENCHES := detector trimdac erramp startcal maxout step loop
 SIM := signoff sim $(CONFIG)
+comma := ,
+space := $(empty) $(empty)
 
 .PHONY: all netlists rtl test typical startcal corners mismatch check layout model datasheet clean
 
@@ -31,21 +33,16 @@ typical: all
 	$(SIM) loop --corner tt
 
 startcal: all
-	$(SIM) startcal --corner tt
+	$(SIM) startcal --corner tt --samples 0
 
 corners: all
 	@mkdir -p build/runs
-	for corner in $(CORNERS); do \
-		for bench in $(CORNER_BENCHES); do \
-			$(SIM) $$bench --corner $$corner > build/runs/$$bench.$$corner.txt 2>&1; \
-			echo "$$bench $$corner: exit $$?"; \
-		done; \
-	done
+	$(SIM) $(CORNER_BENCHES) --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 --out build/signoff/corners \
+		| tee build/runs/corners.txt
 
 mismatch: all
 	@mkdir -p build/runs
-	$(SIM) startcal --corner tt --samples 20 | tee build/runs/startcal.mismatch.txt
-	$(SIM) comparator --corner tt --samples 20 | tee build/runs/comparator.mismatch.txt
+	$(SIM) startcal comparator --corner tt --samples 20 --out build/signoff/mismatch | tee build/runs/mismatch.txt
 
 check: all test
 	signoff run $(CONFIG)

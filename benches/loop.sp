@@ -10,18 +10,18 @@ vbatsrc vbat 0 {vbat}
 iref vdd iref 10u
 
 * drive and load; RF is present before TXEN rises
-xrf rfinp rfinn rf_drive ratio=2.828 trf=211u
+xrf rfinp rfinn rf_drive ratio=2.828 trf=211.2u
 rload rfout 0 50
 
 * set level: zero at the TXEN edge, then +10, 0, -10 and -15 dBm, back to zero before TXEN falls
-vhalf half 0 pwl(0 0 211.7u 0 212u 0.5 214u 0.5 214.02u 0.158114 215.5u 0.158114 215.52u 0.05
-+ 217u 0.05 217.02u 0.028117 218.5u 0.028117 218.6u 0)
+vhalf half 0 pwl(0 0 211.4u 0 211.6u 0.5 212.6u 0.5 212.62u 0.158114 213.5u 0.158114 213.52u 0.05
++ 214.4u 0.05 214.42u 0.028117 215.3u 0.028117 215.4u 0)
 xset vsetp vsetn vcm half set_level
 
 * clock stops after calibration: TXEN must work without it
-vclk clk 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u 212)
+vclk clk 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u 210)
 ven en 0 pwl(0 0 1u 0 1.002u {vdd})
-vtxen txen 0 pwl(0 0 211.5u 0 211.502u {vdd} 218.8u {vdd} 218.802u 0)
+vtxen txen 0 pwl(0 0 211.3u 0 211.302u {vdd} 215.5u {vdd} 215.502u 0)
 vtrimovr trimovr 0 0
 vtrimin trimin 0 0
 
@@ -29,7 +29,7 @@ xdut vbat vdd 0 rfinp rfinn rfout vsetp vsetn vcm iref en txen clk trimovr
 + trimin trimin trimin trimin trimin trimin caldone trim5 trim4 trim3 trim2 trim1 trim0 andpowerloop
 
 .options num_threads=1
-.tran 10n 219.2u 0 20n
+.tran 10n 215.8u 0 20n
 .control
 set wr_singlescale
 set wr_vecnames

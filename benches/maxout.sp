@@ -10,16 +10,16 @@ vbatsrc vbat 0 {vbat}
 iref vdd iref 10u
 
 * drive and load
-xrf rfinp rfinn rf_drive ratio=2.828 trf=211u
+xrf rfinp rfinn rf_drive ratio=2.828 trf=211.2u
 rload rfout 0 50
 
 * set level +13.5 dBm, above what the clamp allows
-vhalf half 0 pwl(0 0 211.7u 0 212u 0.75)
+vhalf half 0 pwl(0 0 211.4u 0 211.5u 0.75)
 xset vsetp vsetn vcm half set_level
 
 vclk clk 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 ven en 0 pwl(0 0 1u 0 1.002u {vdd})
-vtxen txen 0 pwl(0 0 211.5u 0 211.502u {vdd})
+vtxen txen 0 pwl(0 0 211.3u 0 211.302u {vdd})
 vtrimovr trimovr 0 0
 vtrimin trimin 0 0
 
@@ -27,7 +27,7 @@ xdut vbat vdd 0 rfinp rfinn rfout vsetp vsetn vcm iref en txen clk trimovr
 + trimin trimin trimin trimin trimin trimin caldone trim5 trim4 trim3 trim2 trim1 trim0 andpowerloop
 
 .options num_threads=1
-.tran 10n 213.5u 0 20n
+.tran 10n 212.6u 0 20n
 .control
 set wr_singlescale
 set wr_vecnames

@@ -33,9 +33,14 @@ measure::say worst_err_db [measure::worst_magnitude $main]
 lassign [dict get $errors err_p10_db] error from to
 measure::say power_p10_mw [expr {1e3 * [measure::mean_between $times $supply $from $to]}]
 
-# integrator drift just after the set level falls below the output
+# integrator drift just after the set level falls below the output: it must fall
 set drift_from [expr {$to + 20e-9}]
-measure::say drift_above_v_per_us [expr {1e-6 * [measure::slope_between $times $vctrl $drift_from [expr {$drift_from + 100e-9}]]}]
+set drift [measure::slope_between $times $vctrl $drift_from [expr {$drift_from + 100e-9}]]
+measure::say drift_fall_above_v_per_us [expr {-1e-6 * $drift}]
+
+# output between the TXEN edge and the start of the set-level ramp
+set ramp [measure::rise_time $times $vset 0.01 $burst]
+measure::say pout_before_ramp_dbm [measure::dbm [measure::window_power $series $burst $ramp]]
 
 # output with TXEN low
 set end [lindex $times end]

@@ -27,5 +27,6 @@ set diff_next [measure::mean_between $times $vdiff [expr {$second_burst - 2e-6}]
 lassign [measure::residual $drift_kept $drift_next $diff_kept $diff_next $kept $neighbour] offset before step
 measure::say residual_mv [expr {1e3 * abs($offset)}]
 measure::say offset_before_mv [expr {1e3 * abs($before)}]
+measure::say offset_before_signed_mv [expr {1e3 * $before}]
 measure::say trim_code $kept
 measure::say trim_step_mv [expr {1e3 * $step}]

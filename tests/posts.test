@@ -55,11 +55,11 @@ test loop-known {level errors, worst, power, drift and TXEN-low output of a know
 } -body {
     set figures [run_post loop_post.tcl $folder]
     list [figure $figures err_p10_db] [figure $figures err_0_db] [figure $figures err_m10_db] [figure $figures err_m15_db] \
-        [figure $figures worst_err_db] [figure $figures power_p10_mw 1] [figure $figures drift_above_v_per_us 1] \
-        [figure $figures pout_txen_low_dbm 0]
+        [figure $figures worst_err_db] [figure $figures power_p10_mw 1] [figure $figures drift_fall_above_v_per_us 1] \
+        [figure $figures pout_txen_low_dbm 0] [figure $figures pout_before_ramp_dbm 0]
 } -cleanup {
     removeDirectory loop_known
-} -result {0.30 -0.20 -0.70 1.10 0.70 60.0 -2.0 -50}
+} -result {0.30 -0.20 -0.70 1.10 0.70 60.0 2.0 -50 -50}
 
 test loop-worst-order {the worst error is the same whichever level holds it} -setup {
     set folder [makeDirectory loop_order]
@@ -136,8 +136,8 @@ test step-known {settling and overshoot of a known rise and a known ringing fall
     removeDirectory step_known
 } -result {1 0.00 1 0.49}
 
-proc startcal_record {folder kept} {
-    # total loop offset 3.9 mV - 0.4 mV (code - 31.5), of which 1.5 mV is the amplifier's
+proc startcal_record {folder kept {before 3.9e-3}} {
+    # total loop offset before - 0.4 mV (code - 31.5), of which 1.5 mV is the amplifier's
     set neighbour [expr {$kept ^ 1}]
     set rows {}
     for {set i 0} {$i <= 4440} {incr i} {
@@ -147,7 +147,7 @@ proc startcal_record {folder kept} {
         set txen [expr {($t >= 213e-6 && $t < 216e-6) || $t >= 219e-6 ? 1.8 : 0.0}]
         set override [expr {$t >= 216.5e-6 ? 1.8 : 0.0}]
         set code [expr {$t < 209.3e-6 ? 32 : ($override > 0 ? $neighbour : $kept)}]
-        set total [expr {3.9e-3 - 0.4e-3 * ($code - 31.5)}]
+        set total [expr {$before - 0.4e-3 * ($code - 31.5)}]
         set vdiff [expr {$total - 1.5e-3}]
         if {$t >= 213e-6 && $t < 216e-6} {
             set vctrl [expr {0.6 + 1e4 * $total * ($t - 213e-6)}]
@@ -181,10 +181,22 @@ test startcal-lower {the same loop with the neighbour below} -setup {
     startcal_record $folder 41
 } -body {
     set figures [run_post startcal_post.tcl $folder]
-    list [figure $figures trim_code 0] [figure $figures residual_mv 3] [figure $figures offset_before_mv 3]
+    list [figure $figures trim_code 0] [figure $figures residual_mv 3] [figure $figures offset_before_mv 3] \
+        [figure $figures offset_before_signed_mv 3]
 } -cleanup {
     removeDirectory startcal_lower
-} -result {41 0.100 3.900}
+} -result {41 0.100 3.900 3.900}
+
+test startcal-negative {a negative offset keeps its sign in the signed figure only} -setup {
+    set folder [makeDirectory startcal_negative]
+    startcal_record $folder 19 -5.1e-3
+} -body {
+    set figures [run_post startcal_post.tcl $folder]
+    list [figure $figures trim_code 0] [figure $figures residual_mv 3] [figure $figures offset_before_mv 3] \
+        [figure $figures offset_before_signed_mv 3]
+} -cleanup {
+    removeDirectory startcal_negative
+} -result {19 0.100 5.100 -5.100}
 
 proc maxout_record {folder peaks} {
     set rows {}

@@ -29,12 +29,12 @@ C {lab_pin.sym} -180 -470 0 1 {name=l6 lab=nref}
 C {lab_pin.sym} -220 -500 0 0 {name=l7 lab=ibias}
 C {lab_pin.sym} -180 -500 0 1 {name=l8 lab=vdd}
 T {1/7 of ibias} -140 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -500 0 0 {name=NR L=8 W=1 nf=1 mult=15 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -500 0 0 {name=NR L=8 W=1 nf=1 mult=14 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -530 0 1 {name=l9 lab=nref}
 C {lab_pin.sym} 20 -470 0 1 {name=l10 lab=vss}
 C {lab_pin.sym} -20 -500 0 0 {name=l11 lab=nref}
 C {lab_pin.sym} 20 -500 0 1 {name=l12 lab=vss}
-T {15 units sets 0.4 mV a step} 60 -520 0 0 0.2 0.2 {}
+T {14 units centre the step between ff_cold and ss_hot} 60 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 -200 0 0 {name=NS0 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 -230 0 1 {name=l13 lab=s0}
 C {lab_pin.sym} -380 -170 0 1 {name=l14 lab=vss}
