@@ -29,7 +29,7 @@ xdut vbat vdd 0 rfinp rfinn rfout vsetp vsetn vcm iref en txen clk trimovr
 + trimin trimin trimin trimin trimin trimin caldone trim5 trim4 trim3 trim2 trim1 trim0 andpowerloop
 
 .options num_threads=1
-.tran 10n 215.8u 0 20n
+.tran 10n 216u 0 20n
 .control
 set wr_singlescale
 set wr_vecnames

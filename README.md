@@ -33,6 +33,38 @@ A square-law MOS detector on the output is compared with a matched replica that 
 
 @RESULTS@
 
+## Ports
+
+| port | direction | range | description |
+|---|---|---|---|
+| VBAT | supply | 3.0 to 4.2 V | battery: drivers, combiner centre taps, distributor, bias generators |
+| VDD | supply | 1.8 V | control: detector, trim DAC, error amplifier, comparator, logic |
+| VSS | ground | | the one ground |
+| RFINP, RFINN | input | 0 dBm | differential drive from a 50 ohm source through a balun |
+| RFOUT | output | -15 to +13 dBm | single-ended into 50 ohm |
+| VSETP, VSETN | input | 0 to 1.0 V differential | set level, P = 10 dBm + 20 log10((VSETP - VSETN) / 1 V), common mode at VCM |
+| VCM | output | about 0.6 V | detector bias, the common-mode reference of the set-level source |
+| IBIAS | input | 10 uA | reference current sunk by the IP |
+| EN | input | 1.8 V logic | low holds the forward path off and the logic in reset; a rising edge starts calibration |
+| TXEN | input | 1.8 V logic | after CALDONE, high closes the loop and low forces zero forward current and parks the integrator |
+| CLK | input | 1 MHz | calibration clock, needed only until CALDONE |
+| TRIMOVR, TRIMIN[5:0] | input | 1.8 V logic | trim override for test: while TRIMOVR is high the DAC takes TRIMIN |
+| CALDONE | output | 1.8 V logic | high once the trim code is kept |
+| TRIM[5:0] | output | 1.8 V logic | the code that the DAC uses |
+
+RF must be present and the set level at zero when TXEN rises, and the set level must be back at zero before TXEN falls. After CALDONE, TXEN acts on the forward path and the integrator through gates only, so CLK may be stopped.
+
+## Operation
+
+On a rising EN the logic waits 16 clocks with the forward path off, then runs six 32-clock decisions, MSB first. In each, the integrator is reset for one clock, integrates vdet - vrep for 30 clocks, and the comparator is strobed in the last clock. A bit is kept while the integrator output still rises, that is while the offset is positive. A half-step element raises vdet - vrep during the search and is switched off afterwards, so the kept code leaves less than half a step. CALDONE rises on the 208th clock edge after EN, and the integrator is parked at the V-to-I threshold until TXEN rises.
+
+| signal | when the output power rises |
+|---|---|
+| vdet | falls |
+| vdet - vrep | falls |
+| vctrl | falls |
+| control current, driver gate bias | fall |
+
 ## Building and running
 
 The project needs the tools of its machine: ngspice 45 with the XSPICE code models and Icarus co-simulation (`ivlng`), xschem, Icarus Verilog, Yosys, Tcl with tcltest, make, and the sky130A PDK under `$PDK_ROOT`. It also needs `signoff`, the sign-off tool installed on the machine, which judges every figure against the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
