@@ -69,21 +69,28 @@ First review
        into the V-to-I dead zone, so the first burst starts near full power.
      - major
      - TXEN low forces zero forward current and parks the integrator at the
-       V-to-I threshold; the logic parks it at CALDONE too.
-     - loop bench pout_txen_low_dbm; model bursts not built yet
+       V-to-I threshold; the logic parks it at CALDONE too. Still open: with
+       zero control current the drivers pass -30 dBm, over the -36 dBm floor
+       of the mask.
+     - output_txen_low row on the loop bench (listed as pending); model
+       bursts not built yet
    * - R8
      - Loop-gain spread over corners as well as level leaves too little phase
        margin at the fastest corner.
      - major
      - Forward gain is set by ratios (IBIAS clamp, resistor-ratio V-to-I) and
-       the non-dominant poles are budgeted at the highest crossover.
-     - step bench at ss_hot and ff_cold
+       the non-dominant poles are budgeted at the highest crossover. Still
+       open: the first-cut drivers run class C at low levels, so their gain
+       spreads far more than 8:1 between ss_hot and ff_cold (design note on
+       the forward gain spread).
+     - step and loop benches at ss_hot and ff_cold (listed as pending)
    * - R9
      - At -10 dBm the biasgen diode carries only a few microamps and its gate
        pole falls onto the crossover.
      - major
      - Each biasgen drives the driver gates through a follower with a
-       standing current.
+       75 uA standing current; its gate-node pole stays at 28 MHz or more
+       from 0.5 to 100 uA at tt.
      - step bench at -10 dBm (settle_min_us, overshoot_min_db)
    * - R10
      - The CI time budget assumed 1 ms a time point.
@@ -123,30 +130,39 @@ Second review
      - major
      - Not built yet: the core is not drawn. Once it is, loop, step, startcal
        and maxout take the extracted detcore.
-     - pending
+     - extracted_loop is listed as pending
    * - S3
      - Clamping the bias current does not bound the RF swing, so ff_cold at
        4.2 V can exceed the stress limit while ss_hot just reaches +10 dBm.
      - major
-     - Not built yet: a set-level clamp inside the IP is planned.
-     - maxout vds_peak_v at 4.2 V (pending)
+     - The case holds for the output spread: full scale runs from +9.7 dBm at
+       ss_hot to +13.8 dBm at ff_cold with 4.2 V. The cascode gates at
+       0.85 VBAT keep the peak drain-source voltage at 4.43 V, under the
+       5.0 V limit but over the 4.7 V budget. The set-level clamp is not
+       built yet.
+     - maxout vds_peak_v at every corner with 4.2 V; set_level_clamp is
+       listed as pending
    * - S4
      - The error amplifier's offset has no budget, so the trim range holds
        fewer sigmas than planned.
      - major
-     - The offset budget is shared: about 1.8 mV sigma for the detector and
-       1.2 mV for the error amplifier.
-     - startcal offset_before_mv over the mismatch set
+     - The offset budget of 2.2 mV sigma is shared by the detector and the
+       error amplifier, and the project holds the total to it.
+     - offset_before_sigma row: sigma of the signed offset before trim over
+       the 20 startcal samples
    * - S5
      - TXEN raised before RF lets the integrator wind up, so the output jumps
        when RF arrives.
      - major
-     - RF must be present and the set level zero when TXEN rises. The benches
-       keep that order.
-     - loop and step benches
+     - RF must be present and the set level zero when TXEN rises, and the
+       set level must be back at zero before TXEN falls. The benches keep
+       that order.
+     - output_before_ramp row on the loop bench
    * - S6
      - If TXEN were registered on CLK, stopping the clock after CALDONE would
        leave the forward path on.
      - major
      - After CALDONE, TXEN drives fwd_en and park through gates only.
-     - logic bench with the clock stopped is not built yet
+     - the loop bench stops CLK before TXEN rises and reads both TXEN edges
+       (the levels after the rise, output_txen_low after the fall); the
+       logic bench with the clock stopped is not built yet

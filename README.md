@@ -31,7 +31,34 @@ A square-law MOS detector on the output is compared with a matched replica that 
 
 ## Results
 
-@RESULTS@
+Every figure below is from the transistor-level schematics (no layout is drawn yet), from one full sign-off run of this revision (`make check`, report in `build/signoff/andpowerloop/`). Corners are tt (3.6 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_cold (4.2 V, -40 C), with the high passive corners at ss and the low ones at ff. Rows with a mismatch set run 20 fixed-seed samples at tt. The full list of what is not met or not built is `signoff/pending`.
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | status |
+|---|---|---|---|---|---|---|
+| maximum output (dBm) | >= 10 | 12.43 | 10.78 | 9.68 | 13.84 | missed at ss_hot |
+| level error at +10 dBm (dB) | +-1.5 | 0.16 | -0.18 | -0.37 | 0.40 | met |
+| level error at 0 dBm (dB) | +-1.5 | 0.08 | -0.09 | 1.96 | 0.33 | missed at ss_hot |
+| level error at -10 dBm (dB) | +-1.5 | 0.19 | -0.01 | 4.27 | -0.85 | missed at ss_hot; limit cycle at ff_cold |
+| level error at -15 dBm (dB, stretch) | +-2 | 0.43 | 0.29 | 3.25 | 2.85 | missed at ss_hot and ff_cold |
+| step to +10 dBm, settling (us) | <= 0.5 | 0.15 | 0.17 | 0.30 | 0.06 | met |
+| step to +10 dBm, overshoot (dB) | <= 1 | 0.01 | 0.01 | 0.05 | 0.00 | met |
+| step to -10 dBm, settling (us) | <= 0.5 | 0.14 | 0.14 | 0.90 | 0.90 | missed at ss_hot and ff_cold |
+| step to -10 dBm, overshoot (dB) | <= 1 | 0.06 | 0.06 | 0.54 | 20.6 | missed at ff_cold |
+| peak driver Vds at 4.2 V (V) | <= 5.0 | 4.07 | 3.85 | 3.55 | 4.43 | met |
+| total power at +10 dBm (mW) | <= 70 | 44.9 | | | | met |
+| detector output at -10 dBm (mV) | >= 4 | 4.50 | 5.74 | 4.40 | 4.63 | met |
+| trim step (mV) | 0.3 to 0.5 | 0.379 | 0.411 | 0.440 | 0.319 | met |
+| error amplifier phase margin (deg) | >= 60 | 66.6 | 74.1 | 70.9 | 63.0 | met |
+| calibration time (us) | <= 250 | 207.5 | 207.5 | 207.5 | 207.5 | met |
+| loop offset after calibration, worst of 20 (mV) | <= 0.5 | 0.23 | | | | met |
+| loop offset before trim, sigma of 20 (mV) | <= 2.2 | 2.12 | | | | met |
+| comparator offset, sigma of 20 (mV) | < 5 | 3.59 | | | | met |
+| harmonics at full power, H2 and H3 (dBc, stretch) | <= -25 | -65, -37 | -63, -32 | -67, -39 | -59, -28 | met |
+| output with TXEN low (dBm, own row) | <= -36 | -29.9 | -33.4 | -29.9 | -30.4 | missed |
+
+At tt the loop holds +10, 0 and -10 dBm within 0.2 dB after calibration, which is the main function on transistors. Over corners the first-cut forward path is not closed yet: at low levels the drivers run class C on the RF drive, so the forward gain falls at 85 C and rises steeply at -40 C (design note on the forward gain spread). The model, the logic's own bench and flow, the drawn core and the planted faults are not built yet.
+
+The RF benches leave the time step to ngspice's truncation-error control once RF is on, with a 20 ns ceiling during calibration. The loop bench prints the resulting density, 44 to 58 points an RF period at +10 dBm. On 8 cores the whole sign-off took 47 min, and its longest single run, the loop bench at ss_cold, took 33 min.
 
 ## Ports
 
