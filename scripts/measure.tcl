@@ -141,22 +141,29 @@ proc measure::window_power {series from to} {
     return [expr {$sum / $count}]
 }
 
+# levels in dBm of the periods that end after the step, up to a limit
+proc measure::after_step {series step_time until} {
+    set levels {}
+    foreach point $series {
+        lassign $point end power
+        if {$end > $step_time && $end <= $until} {
+            lappend levels [list $end [dbm $power]]
+        }
+    }
+    if {[llength $levels] == 0} {
+        error "measure: no period after the step at $step_time"
+    }
+    return $levels
+}
+
 # time after the step until the level stays within the band about its final value
 proc measure::settle_time {series step_time final_dbm band_db {until 1e300}} {
     set settled $step_time
-    set seen 0
-    foreach point $series {
-        lassign $point end power
-        if {$end <= $step_time || $end > $until} {
-            continue
-        }
-        incr seen
-        if {abs([dbm $power] - $final_dbm) > $band_db} {
+    foreach point [after_step $series $step_time $until] {
+        lassign $point end level
+        if {abs($level - $final_dbm) > $band_db} {
             set settled $end
         }
-    }
-    if {$seen == 0} {
-        error "measure: no period after the step at $step_time"
     }
     return [expr {$settled - $step_time}]
 }
@@ -167,18 +174,9 @@ proc measure::overshoot {series step_time final_dbm direction {until 1e300}} {
         error "measure: a step direction is 1 or -1"
     }
     set worst 0.0
-    set seen 0
-    foreach point $series {
-        lassign $point end power
-        if {$end <= $step_time || $end > $until} {
-            continue
-        }
-        incr seen
-        set beyond [expr {$direction * ([dbm $power] - $final_dbm)}]
-        set worst [expr {max($worst, $beyond)}]
-    }
-    if {$seen == 0} {
-        error "measure: no period after the step at $step_time"
+    foreach point [after_step $series $step_time $until] {
+        lassign $point end level
+        set worst [expr {max($worst, $direction * ($level - $final_dbm))}]
     }
     return $worst
 }

@@ -107,6 +107,10 @@ test overshoot-direction {a direction is a sign} -body {
     measure::overshoot [level_series 7.0 10.0 1e-6 100e-9] 1e-6 10.0 0
 } -returnCodes error -match glob -result {*direction*}
 
+test settle-no-record {a step after the end of the record fails} -body {
+    measure::settle_time [level_series 7.0 10.0 1e-6 100e-9] 5e-6 10.0 0.5
+} -returnCodes error -match glob -result {*no period after the step*}
+
 test harmonics-known {harmonic amplitudes of a known signal} -body {
     lassign [sine_record 1.0 900e6 12 64 0.05 0.02] times values
     lmap amplitude [measure::harmonics $times $values 900e6 [expr {2 / 900e6}] 10] {format %.3f $amplitude}
