@@ -47,15 +47,17 @@ First review
        0.75 mV off.
      - major
      - The half-step element raises vdet - vrep, against increasing code, so
-       the kept code lands within half a step.
+       an ideal search leaves at most half a step.
      - startcal residual_mv; the logic bench with kept codes on the offset grid
        is not built yet
    * - R5
      - Full-scale current from a resistor V-to-I spreads 1.45 times, which
        stresses the cascodes at ff_cold and 4.2 V.
      - major
-     - Full-scale control current is clamped at a multiple of IBIAS, drivers
-       run class AB and the secondaries are tuned.
+     - Full-scale control current is clamped at 10 times IBIAS (88 to
+       112 uA over the corners in block simulation, wider than the 10%
+       planned), drivers run class AB at full scale and the secondaries are
+       tuned.
      - maxout vds_peak_v at 4.2 V, maxout pout_dbm at ss_hot, loop
        power_p10_mw
    * - R6
