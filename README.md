@@ -58,7 +58,7 @@ Every figure below is from the transistor-level schematics (no layout is drawn y
 
 At tt the loop holds +10, 0 and -10 dBm within 0.2 dB after calibration, which is the main function on transistors. Over corners the first-cut forward path is not closed yet: at low levels the drivers run class C on the RF drive, so the forward gain falls at 85 C and rises steeply at -40 C (design note on the forward gain spread). The model, the logic's own bench and flow, the drawn core and the planted faults are not built yet.
 
-The RF benches leave the time step to ngspice's truncation-error control once RF is on, with a 20 ns ceiling during calibration. The loop bench prints the resulting density, 44 to 58 points an RF period at +10 dBm. On 8 cores the whole sign-off took 47 min, and its longest single run, the loop bench at ss_cold, took 33 min.
+The RF benches leave the time step to ngspice's truncation-error control once RF is on, with a 20 ns ceiling during calibration. The loop bench prints the resulting density, 44 to 58 points an RF period at +10 dBm. On 8 cores the whole of .ci/run took 47 and 51 min in two runs of this design, and its longest single run, the loop bench at ss_cold, took 33 min.
 
 ## Ports
 
