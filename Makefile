@@ -1,11 +1,9 @@
 CELLS := detcore erramp comparator distributor biasgen driver combiner
 CONFIG := signoff/andpowerloop.toml
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CORNERS := tt ss_cold ss_hot ff_cold
+CORNERS := tt,ss_cold,ss_hot,ff_cold
 CORNER_BENCHES := detector trimdac erramp startcal maxout step loop
 SIM := signoff sim $(CONFIG)
-comma := ,
-space := $(empty) $(empty)
 
 .PHONY: all netlists rtl test typical startcal corners mismatch check layout model datasheet clean
 
@@ -37,7 +35,7 @@ startcal: all
 
 corners: all
 	@mkdir -p build/runs
-	$(SIM) $(CORNER_BENCHES) --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 --out build/signoff/corners \
+	$(SIM) $(CORNER_BENCHES) --corner $(CORNERS) --samples 0 --out build/signoff/corners \
 		| tee build/runs/corners.txt
 
 mismatch: all
