@@ -1,6 +1,5 @@
 comparator trip point and decision time on a slow ramp about the reset level
 .param vdd=1.8
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/xschem/comparator.spice
 .options num_threads=1
 

@@ -1,6 +1,5 @@
 erramp loop gain in the integrator connection at input common mode 0.6 V and 1.5 V
 .param vdd=1.8
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/xschem/erramp.spice
 .include ../build/xschem/comparator.spice
 .options num_threads=1

@@ -1,6 +1,5 @@
 trim dac step, rf off, set level at zero
 .param vdd=1.8
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/xschem/detcore.spice
 .options num_threads=1
 
