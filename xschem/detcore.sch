@@ -42,13 +42,3 @@ C {lab_pin.sym} -100 470 0 0 {name=l17 lab=t5}
 C {lab_pin.sym} -100 490 0 0 {name=l18 lab=half}
 C {lab_pin.sym} 100 310 0 1 {name=l19 lab=vdet}
 C {lab_pin.sym} 100 330 0 1 {name=l20 lab=vrep}
-T {estimated wire loads} 300 -100 0 0 0.2 0.2 {}
-C {capa.sym} 300 0 0 0 {name=Cwire_rfout m=1 value=20f}
-C {lab_pin.sym} 300 -30 0 1 {name=l21 lab=rfout}
-C {lab_pin.sym} 300 30 0 1 {name=l22 lab=vss}
-C {capa.sym} 400 0 0 0 {name=Cwire_vdet m=1 value=15f}
-C {lab_pin.sym} 400 -30 0 1 {name=l23 lab=vdet}
-C {lab_pin.sym} 400 30 0 1 {name=l24 lab=vss}
-C {capa.sym} 500 0 0 0 {name=Cwire_vrep m=1 value=15f}
-C {lab_pin.sym} 500 -30 0 1 {name=l25 lab=vrep}
-C {lab_pin.sym} 500 30 0 1 {name=l26 lab=vss}

@@ -169,18 +169,18 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 600 250 0 0 {name=CD model=cap_mim_m3_1 W=30 L
 C {lab_pin.sym} 600 220 0 1 {name=l109 lab=gd}
 C {lab_pin.sym} 600 280 0 1 {name=l110 lab=vss}
 T {rf ground of gd} 620 230 0 0 0.2 0.2 {}
-T {divider a = 0.25 with the gate capacitance} -400 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -400 700 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+T {divider a = 0.25 with the gate capacitance, from equal 8.05 um units, 6 to 14 as drawn} -400 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -400 700 0 0 {name=C1 model=cap_mim_m3_1 W=8.05 L=8.05 MF=6 spiceprefix=X}
 C {lab_pin.sym} -400 670 0 1 {name=l111 lab=rfout}
 C {lab_pin.sym} -400 730 0 1 {name=l112 lab=grf}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -250 700 0 0 {name=C2 model=cap_mim_m3_1 W=30.8 L=30.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -250 700 0 0 {name=C2 model=cap_mim_m3_1 W=8.05 L=8.05 MF=14 spiceprefix=X}
 C {lab_pin.sym} -250 670 0 1 {name=l113 lab=grf}
 C {lab_pin.sym} -250 730 0 1 {name=l114 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -100 700 0 0 {name=C3 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -100 700 0 0 {name=C3 model=cap_mim_m3_1 W=8.05 L=8.05 MF=6 spiceprefix=X}
 C {lab_pin.sym} -100 670 0 1 {name=l115 lab=vss}
 C {lab_pin.sym} -100 730 0 1 {name=l116 lab=gref}
 T {equal to C1, top plate grounded} -80 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 50 700 0 0 {name=C4 model=cap_mim_m3_1 W=30.8 L=30.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 50 700 0 0 {name=C4 model=cap_mim_m3_1 W=8.05 L=8.05 MF=14 spiceprefix=X}
 C {lab_pin.sym} 50 670 0 1 {name=l117 lab=gref}
 C {lab_pin.sym} 50 730 0 1 {name=l118 lab=vss}
 T {pairs: W L for offset sigma, density for the square law} -400 880 0 0 0.2 0.2 {}
