@@ -1,13 +1,17 @@
 CELLS := detcore erramp comparator distributor biasgen driver combiner
 CONFIG := signoff/andpowerloop.toml
+CORE_CONFIG := signoff/detcore.toml
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CORNERS := tt,ss_cold,ss_hot,ff_cold
-CORNER_BENCHES := detector trimdac erramp startcal maxout step loop
+CORNER_BENCHES := detector trimdac erramp startup biasgen startcal maxout step loop
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all netlists rtl test typical startcal corners mismatch check layout model datasheet clean
+.PHONY: all netlists rtl gds test typical startcal corners mismatch check layout model datasheet clean
 
-all: netlists rtl
+# every bench of the whole circuit runs on the extracted detcore, so its layout is part of the build
+all: netlists rtl gds
+
+gds: build/layout/detcore.gds
 
 netlists: $(CELLS:%=build/xschem/%.spice)
 
@@ -43,13 +47,54 @@ mismatch: all
 	$(SIM) startcal comparator --corner tt --samples 20 --out build/signoff/mismatch | tee build/runs/mismatch.txt
 
 check: all test
+	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-layout model datasheet:
+layout: build/layout/detcore.gds
+	signoff run $(CORE_CONFIG) $(if $(JOBS),-j $(JOBS))
+
+# magic exits 0 after a script error, so the file is removed first and checked
+build/layout/detcore.gds: layout/detcore.tcl build/xschem/detcore.spice
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/detcore.tcl \
+		</dev/null >build/layout/magic.log 2>&1
+	@test -s $@ || { echo "no $@, see build/layout/magic.log"; exit 1; }
+
+model datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending"
 	@exit 1
+
+# crossings of process, passives, temperature and battery beyond the locked corners, outside CI
+CROSSED_BENCHES := detector trimdac comparator erramp startup biasgen maxout
+CROSSED_CORNERS := ss_cold_4v2,ss_hot_4v2,ff_cold_3v0,ff_hot_3v0,ss_lowrc_cold,ss_lowrc_hot,ff_highrc_cold,ff_highrc_hot
+CROSSED_4V2 := ss_cold_4v2,ss_hot_4v2,ff_highrc_cold,ff_highrc_hot
+CROSSED_3V0 := ff_cold_3v0,ff_hot_3v0,ss_lowrc_cold,ss_lowrc_hot
+CROSSED_SIM := signoff sim build/crossed/crossed.toml
+CROSSED_LONG := $(filter maxout,$(CROSSED_BENCHES))
+
+# maxout's stress row adds a 4.2 V run to every corner, so maxout gets the battery through --at,
+# which runs it once at each crossing
+.PHONY: crossed
+crossed: all
+	@mkdir -p build/crossed build/runs
+	cp benches/crossed.toml build/crossed/crossed.toml
+	status=0; \
+	$(CROSSED_SIM) $(filter-out maxout,$(CROSSED_BENCHES)) --corner $(CROSSED_CORNERS) --samples 0 -j 2 \
+		--out build/signoff/crossed/blocks > build/crossed/blocks.txt 2>&1 || status=1; \
+	$(if $(CROSSED_LONG),$(CROSSED_SIM) maxout --corner $(CROSSED_4V2) --at vbat=4.2 -j 2 \
+		--out build/signoff/crossed/maxout_4v2 > build/crossed/maxout_4v2.txt 2>&1 || status=1; \
+	$(CROSSED_SIM) maxout --corner $(CROSSED_3V0) --at vbat=3.0 -j 2 \
+		--out build/signoff/crossed/maxout_3v0 > build/crossed/maxout_3v0.txt 2>&1 || status=1;) \
+	{ echo "# Crossed corners"; echo; echo "Benches: $(CROSSED_BENCHES). Corners: $(CROSSED_CORNERS)."; \
+		for part in blocks $(if $(CROSSED_LONG),maxout_4v2 maxout_3v0); do \
+			echo; echo "## $$part"; echo; cat build/signoff/crossed/$$part/spec/table.md; \
+			echo; echo '```'; cat build/crossed/$$part.txt; echo '```'; \
+		done; \
+	} > build/runs/crossed.md; \
+	echo "build/runs/crossed.md written"; exit $$status
 
 clean:
 	rm -rf build

@@ -12,7 +12,7 @@ vpk vpark 0 0.6
 * whole cell for the supply current
 vdut vdd_dut 0 {vdd}
 ibdut ibdut 0 10u
-xdut vdd_dut 0 vdet_dut vrep_dut vctrl_dut vref_dut 0 0 vpark ibdut erramp
+xdut vdd_dut 0 vdet_dut vrep_dut vctrl_dut vref_dut 0 0 vpark ibdut vpark vpark erramp
 vdetdut vdet_dut 0 {cmhigh}
 cdistdut vctrl_dut 0 0.1p
 xcmpdut vdd 0 vctrl_dut vref_dut 0 qdut comparator
@@ -26,7 +26,7 @@ vacdut acdut 0 {cmhigh}
 * the same two halves with a probe in the summing node, input at 0.6 V
 iblow iblow 0 10u
 xamplow vdd 0 vref_low sumf_low vctrl_low vpark 0 iblow erramp_ota
-xrclow vdd 0 vdet_low vrep_low vref_low sum_low vctrl_low 0 erramp_integrator
+xrclow vdd 0 vdet_low vrep_low vref_low sum_low vctrl_low 0 vdd 0 vdd 0 erramp_integrator
 vprobelow sumf_low sum_low dc 0 ac 1
 iprobelow 0 sumf_low dc 0 ac 0
 vdetlow vdet_low 0 {cmlow}
@@ -40,7 +40,7 @@ vaclow aclow 0 {cmlow}
 * and at 1.5 V
 ibhigh ibhigh 0 10u
 xamphigh vdd 0 vref_high sumf_high vctrl_high vpark 0 ibhigh erramp_ota
-xrchigh vdd 0 vdet_high vrep_high vref_high sum_high vctrl_high 0 erramp_integrator
+xrchigh vdd 0 vdet_high vrep_high vref_high sum_high vctrl_high 0 vdd 0 vdd 0 erramp_integrator
 vprobehigh sumf_high sum_high dc 0 ac 1
 iprobehigh 0 sumf_high dc 0 ac 0
 vdethigh vdet_high 0 {cmhigh}

@@ -28,12 +28,13 @@ xhold caldone trim5 trim4 trim3 trim2 trim1 trim0 trimin5 trimin4 trimin3 trimin
 * the 1.8 V domain, with the distributor and biasgens for the bias currents and fwd_en held low
 xcontrol vdd 0 rfout vsetp vsetn vcm en txen clk trimovr trimin5 trimin4 trimin3 trimin2 trimin1 trimin0
 + caldone trim5 trim4 trim3 trim2 trim1 trim0 vctrl fwd_en vth ibdet ibamp andpowerloop_control
-xdist vbat vdd 0 vctrl 0 iref ibdet ibamp vth ictla ictlb ibiasa ibiasb distributor
-xbiasa vbat 0 ictla ibiasa gpa gna biasgen
-xbiasb vbat 0 ictlb ibiasb gpb gnb biasgen
+xdist vbat vdd 0 vctrl 0 iref ibdet ibamp vth ictla ictlb ibiasa ibiasb off distributor
+xbiasa vbat 0 0 0 ictla ibiasa off gpa gna biasgen
+xbiasb vbat 0 0 0 ictlb ibiasb off gpb gnb biasgen
 
 .options num_threads=1
-.tran 10n 222u 0 20n
+* the clock edges set the step, and a 100 ns ceiling moved no figure by 1 uV against 20 ns
+.tran 10n 222u 0 100n
 .control
 set wr_singlescale
 set wr_vecnames

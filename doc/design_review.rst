@@ -168,3 +168,104 @@ Second review
      - the loop bench stops CLK before TXEN rises and reads both TXEN edges
        (the levels after the rise, output_txen_low after the fall); the
        logic bench with the clock stopped is not built yet
+
+Review of the first cut
+-----------------------
+
+The landed first cut was reviewed against the specification by reading its
+schematics, benches, measurements and sign-off report, by a fresh-clone CI run
+and by extra closed-loop runs at tt. T1 to T8 are its faults. T9 to T11 were
+found in a second reading of the changed plan, worked by hand. Figures are
+from the sign-off run named in the README unless a run is named here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run
+   * - T1
+     - At low control current the drivers ran class C on the RF drive, so the
+       forward gain changed some 50 times from -40 C to 85 C: level error at
+       ss_hot, a limit cycle at ff_cold, full scale under +10 dBm at ss_hot,
+       -29.9 dBm with TXEN low.
+     - blocker
+     - Each biasgen holds a replica of one driver finger that takes the RF
+       drive through one unit of the driver's input coupling capacitor, so
+       the control current sets the average current of an RF-driven device.
+       Matched followers drive the replica and the driver gates with no fixed
+       shift. Gate clamps to VSS follow the level-shifted inverse of fwd_en.
+       The cascode gates sit at 0.92 VBAT.
+     - loop, step and maxout at every corner; output_txen_low;
+       forward_off_output on the biasgen bench
+   * - T2
+     - With a linear forward law the square-law detector makes the loop gain
+       rise about ten times from -10 to +10 dBm.
+     - major
+     - The integrating resistors switch in three set-level ranges (1, 2.15
+       and 4.64 times) at w = 0.215 and 0.464 V, detected by the setrange
+       block inside the error amplifier.
+     - step rows at both ends and every corner; the small-step runs of
+       make loopgain (below T11)
+   * - T3
+     - CI time had no budget while the extracted core, the model and the flow
+       were still to come.
+     - major
+     - .ci/run prints the CPU time of the whole run beside its wall time.
+     - the CPU time printed by .ci/run (README)
+   * - T4
+     - Trim DAC weights made of one instance with m share one mismatch draw.
+     - major
+     - Every unit current source (63 binary, the half step and 14 reference
+       units) is its own instance, as drawn.
+     - startcal mismatch set (loop_offset, offset_before_sigma)
+   * - T5
+     - No bench started a self-biased block from zero supplies.
+     - major
+     - The startup bench ramps VBAT, VDD and IBIAS from zero with no operating
+       point and reads the detector's constant-gm bias, its settling time and
+       the comparator's first decisions.
+     - own rows startup_bias, startup_bias_time, startup_comparator
+   * - T6
+     - No closed-loop row ran on the extracted core.
+     - major
+     - detcore is drawn (layout/detcore.tcl), signed off alone in
+       signoff/detcore.toml, and every bench of the whole circuit simulates
+       its extraction.
+     - loop, step, startcal and maxout on the extracted detcore
+   * - T7
+     - Four block decks named the kit by an absolute path.
+     - minor
+     - No deck names the kit; the sign-off supplies the models.
+     - reading the decks
+   * - T8
+     - The output rose 6.4 dB within 10 ns of the TXEN falling edge.
+     - major
+     - Cause: the error amplifier overshoots the park level by 150 mV for
+       about 30 ns as it turns into a follower, while the distributor is
+       still turning off. The driver gate clamps now hold the gates at VSS
+       through that transient.
+     - own row burst_edge_rise on the loop bench
+   * - T9
+     - Designing the loop for the unscaled spread puts the fastest crossover
+       near 21 MHz, among the envelope and detector-filter poles.
+     - major
+     - As T2. The lowest range is 14 kohm with its switches against 1.6 pF.
+     - step rows at both ends and every corner; make loopgain
+   * - T10
+     - The extracted core puts every unit finger, DAC unit and dummy into the
+       closed-loop benches.
+     - major
+     - Re-timed from the measured run (README). startcal steps with a 100 ns
+       ceiling between clock edges.
+     - the CPU time printed by .ci/run and each bench's minutes
+   * - T11
+     - The biasgen follower closes a loop through the replica whose gate
+       isolation puts a pole near 200 MHz inside it.
+     - major
+     - The replica and the driver gates have separate matched followers, and
+       the control node carries 0.17 pF in series with 3 kohm.
+     - own rows biasgen_overshoot and biasgen_bandwidth at every corner

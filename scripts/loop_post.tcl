@@ -46,6 +46,10 @@ measure::say pout_before_ramp_dbm [measure::dbm [measure::window_power $series $
 set end [lindex $times end]
 measure::say pout_txen_low_dbm [measure::dbm [measure::window_power $series [expr {$end - 0.3e-6}] $end]]
 
+# ramp-down through the TXEN falling edge: no rise over the level just before it
+set fall [measure::rise_time $times [lmap value $txen {expr {-$value}}] -0.9 $burst]
+measure::say burst_edge_rise_db [measure::edge_rise $series $fall 0.2e-6]
+
 # time points per RF period in the +10 dBm window
 set points [expr {[lsearch -sorted -real -bisect $times $to] - [lsearch -sorted -real -bisect $times $from]}]
 measure::say rf_points_per_period [expr {$points / (($to - $from) * 900e6)}]

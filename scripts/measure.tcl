@@ -181,6 +181,76 @@ proc measure::overshoot {series step_time final_dbm direction {until 1e300}} {
     return $worst
 }
 
+# rise of the per-period level in dB after an edge over the last whole period before it
+proc measure::edge_rise {series edge span} {
+    set reference {}
+    set highest {}
+    foreach point $series {
+        lassign $point end power
+        if {$end <= $edge + 1e-15} {
+            set reference $power
+        } elseif {$end <= $edge + $span} {
+            set highest [expr {$highest eq "" ? $power : max($highest, $power)}]
+        }
+    }
+    if {$reference eq ""} {
+        error "measure: no whole period before the edge at $edge"
+    }
+    if {$highest eq ""} {
+        error "measure: no period within $span after the edge at $edge"
+    }
+    return [expr {max(0.0, [dbm $highest] - [dbm $reference])}]
+}
+
+# amplitude response to a small set step: time to 1 - 1/e of the change, and the overshoot as a share of it
+proc measure::small_step {series step_time until} {
+    set before {}
+    foreach point $series {
+        lassign $point end power
+        if {$end <= $step_time + 1e-15} {
+            set before [expr {sqrt($power)}]
+        }
+    }
+    if {$before eq ""} {
+        error "measure: no period before the step at $step_time"
+    }
+    set tail [expr {$until - 0.2 * ($until - $step_time)}]
+    set final [expr {sqrt([window_power $series $tail $until])}]
+    set change [expr {$final - $before}]
+    if {abs($change) < 1e-6 * $final} {
+        error "measure: the level did not move at the step at $step_time"
+    }
+    set crossing {}
+    set peak 0.0
+    foreach point [after_step $series $step_time $until] {
+        lassign $point end level
+        set share [expr {(sqrt(1e-3 * pow(10, $level / 10.0)) - $before) / $change}]
+        if {$crossing eq "" && $share >= 1 - exp(-1)} {
+            set crossing [expr {$end - $step_time}]
+        }
+        set peak [expr {max($peak, $share)}]
+    }
+    if {$crossing eq ""} {
+        error "measure: the response to the step at $step_time never reached 63%"
+    }
+    return [list $crossing [expr {max(0.0, $peak - 1.0)}]]
+}
+
+# phase margin of the second-order loop with the same overshoot, 76.3 degrees where there is none
+proc measure::phase_margin {overshoot} {
+    if {$overshoot < 0} {
+        error "measure: an overshoot share is not negative"
+    }
+    if {$overshoot < 1e-9} {
+        set zeta 1.0
+    } else {
+        set logarithm [expr {log($overshoot)}]
+        set zeta [expr {-$logarithm / sqrt(acos(-1) ** 2 + $logarithm ** 2)}]
+    }
+    set root [expr {sqrt(sqrt(1 + 4 * $zeta ** 4) - 2 * $zeta ** 2)}]
+    return [expr {atan(2 * $zeta / $root) * 180 / acos(-1)}]
+}
+
 # amplitudes of the first harmonics over whole periods from a start time
 proc measure::harmonics {times values frequency from periods {highest 3}} {
     set to [expr {$from + $periods / double($frequency)}]

@@ -7,11 +7,11 @@ xcontrol VDD VSS RFOUT VSETP VSETN VCM EN TXEN CLK TRIMOVR TRIMIN5 TRIMIN4 TRIMI
 + CALDONE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 vctrl fwd_en vth ibdet ibamp andpowerloop_control
 
 * forward path
-xdist VBAT VDD VSS vctrl fwd_en IBIAS ibdet ibamp vth ictla ictlb ibiasa ibiasb distributor
-xbiasa VBAT VSS ictla ibiasa gpa gna biasgen
-xbiasb VBAT VSS ictlb ibiasb gpb gnb biasgen
-xdriva VBAT VSS RFINP RFINN gpa gna dpa dna driver
-xdrivb VBAT VSS RFINP RFINN gpb gnb dpb dnb driver
+xdist VBAT VDD VSS vctrl fwd_en IBIAS ibdet ibamp vth ictla ictlb ibiasa ibiasb off distributor
+xbiasa VBAT VSS RFINP RFINN ictla ibiasa off gpa gna biasgen
+xbiasb VBAT VSS RFINP RFINN ictlb ibiasb off gpb gnb biasgen
+xdriva VBAT VSS RFINP RFINN gpa gna off dpa dna driver
+xdrivb VBAT VSS RFINP RFINN gpb gnb off dpb dnb driver
 xcomb VBAT VSS dpa dna dpb dnb RFOUT combiner
 
 .ends
@@ -62,7 +62,7 @@ xbuf_fwd a_fwd_en VSS VSS VDD VDD fwd_en sky130_fd_sc_hd__inv_2
 xdet VDD VSS RFOUT VSETP VSETN VCM vdet vrep ibdet t0 t1 t2 t3 t4 t5 half detcore
 
 * error amplifier and comparator
-xamp VDD VSS vdet vrep vctrl vref rst park vth ibamp erramp
+xamp VDD VSS vdet vrep vctrl vref rst park vth ibamp VSETP VSETN erramp
 xcmp VDD VSS vctrl vref strobe cmp comparator
 
 .ends

@@ -204,4 +204,86 @@ test say-nan {a figure that is no number is not printed} -body {
     measure::say settle_max_us nan
 } -returnCodes error -match glob -result {*not a number*}
 
+# per-period levels in dBm, one a nanosecond, as {end power}
+proc levels_series {levels {period 1e-9}} {
+    set series {}
+    set end 0.0
+    foreach level $levels {
+        set end [expr {$end + $period}]
+        lappend series [list $end [expr {1e-3 * pow(10, $level / 10.0)}]]
+    }
+    return $series
+}
+
+test edge-rise-known {a 6 dB bump after the edge reads 6 dB} -body {
+    set series [levels_series {-17 -17 -17 -11 -14 -20 -25}]
+    format %.3f [measure::edge_rise $series 3.0e-9 4e-9]
+} -result 6.000
+
+test edge-rise-monotonic {a falling level has no rise} -body {
+    set series [levels_series {-17 -17 -17 -18 -20 -24 -30}]
+    format %.3f [measure::edge_rise $series 3.0e-9 4e-9]
+} -result 0.000
+
+test edge-rise-order {the higher of two bumps is taken in either order} -body {
+    set first [levels_series {-20 -20 -15 -18 -12 -20}]
+    set second [levels_series {-20 -20 -12 -18 -15 -20}]
+    list [format %.1f [measure::edge_rise $first 2.0e-9 4e-9]] \
+        [format %.1f [measure::edge_rise $second 2.0e-9 4e-9]]
+} -result {8.0 8.0}
+
+test edge-rise-span {a bump after the span is not the edge's} -body {
+    set series [levels_series {-20 -20 -21 -22 -23 -10}]
+    format %.1f [measure::edge_rise $series 2.0e-9 3e-9]
+} -result 0.0
+
+test edge-rise-no-reference {an edge before the first period fails} -body {
+    measure::edge_rise [levels_series {-20 -20 -20}] 0.5e-9 2e-9
+} -returnCodes error -match glob -result {*no whole period before*}
+
+test edge-rise-no-after {an edge at the end of the record fails} -body {
+    measure::edge_rise [levels_series {-20 -20 -20}] 3.0e-9 2e-9
+} -returnCodes error -match glob -result {*no period within*}
+
+# first-order amplitude step, with an optional damped ring, as per-period levels
+proc amplitude_series {before after step tau {ring 0.0} {end 2e-6} {period 1e-9}} {
+    set series {}
+    for {set t $period} {$t <= $end} {set t [expr {$t + $period}]} {
+        if {$t <= $step} {
+            set amplitude $before
+        } else {
+            set x [expr {($t - $step) / $tau}]
+            set amplitude [expr {$after + ($before - $after) * exp(-$x) * cos($ring * $x)}]
+        }
+        lappend series [list $t [expr {$amplitude * $amplitude / 100.0}] [expr {$t - $period}]]
+    }
+    return $series
+}
+
+test small-step-tau {a first-order amplitude step reads its time constant both ways} -body {
+    set up [measure::small_step [amplitude_series 0.1 0.106 0.5e-6 150e-9] 0.5e-6 2e-6]
+    set down [measure::small_step [amplitude_series 1.0 0.944 0.5e-6 60e-9] 0.5e-6 2e-6]
+    list [format %.0f [expr {1e9 * [lindex $up 0]}]] [format %.3f [lindex $up 1]] \
+        [format %.0f [expr {1e9 * [lindex $down 0]}]] [format %.3f [lindex $down 1]]
+} -result {150 0.000 60 0.000}
+
+test small-step-ring {a ringing step reads its overshoot share} -body {
+    # 1 - exp(-x) cos(x) peaks at x = 3 pi / 4, exp(-3 pi / 4) / sqrt(2) above one
+    set result [measure::small_step [amplitude_series 0.1 0.106 0.5e-6 100e-9 1.0] 0.5e-6 2e-6]
+    format %.3f [lindex $result 1]
+} -result 0.067
+
+test small-step-still {a level that never moved fails} -body {
+    measure::small_step [amplitude_series 0.1 0.1 0.5e-6 100e-9] 0.5e-6 2e-6
+} -returnCodes error -match glob -result {*did not move*}
+
+test phase-margin-known {overshoot shares map to second-order phase margins} -body {
+    list [format %.1f [measure::phase_margin 0.163]] [format %.1f [measure::phase_margin 0.0]] \
+        [format %.1f [measure::phase_margin 0.046]]
+} -result {51.8 76.3 65.2}
+
+test phase-margin-negative {a negative overshoot share fails} -body {
+    measure::phase_margin -0.1
+} -returnCodes error -match glob -result {*not negative*}
+
 cleanupTests

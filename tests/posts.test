@@ -29,7 +29,7 @@ proc write_rows {path header rows} {
 }
 
 # piecewise set level (V), output amplitude (V) and extras against time
-proc loop_record {folder levels} {
+proc loop_record {folder levels {bump 1.0}} {
     set rows {}
     set step [expr {1.0 / 900e6 / 32}]
     for {set t 0.0} {$t <= 3.6e-6} {set t [expr {$t + $step}]} {
@@ -40,6 +40,9 @@ proc loop_record {folder levels} {
                 set vset $volts
                 set amplitude [expr {$volts * pow(10, $error_db / 20.0)}]
             }
+        }
+        if {$t >= 3.36e-6 && $t < 3.4e-6} {
+            set amplitude [expr {$amplitude * $bump}]
         }
         set txen [expr {$t >= 0.3e-6 && $t < 3.35e-6 ? 1.8 : 0.0}]
         set vctrl [expr {$t < 1.2e-6 ? 1.0 : max(0.4, 1.0 - 2e6 * ($t - 1.2e-6))}]
@@ -56,10 +59,20 @@ test loop-known {level errors, worst, power, drift and TXEN-low output of a know
     set figures [run_post loop_post.tcl $folder]
     list [figure $figures err_p10_db] [figure $figures err_0_db] [figure $figures err_m10_db] [figure $figures err_m15_db] \
         [figure $figures worst_err_db] [figure $figures power_p10_mw 1] [figure $figures drift_fall_above_v_per_us 1] \
-        [figure $figures pout_txen_low_dbm 0] [figure $figures pout_before_ramp_dbm 0]
+        [figure $figures pout_txen_low_dbm 0] [figure $figures pout_before_ramp_dbm 0] \
+        [figure $figures burst_edge_rise_db]
 } -cleanup {
     removeDirectory loop_known
-} -result {0.30 -0.20 -0.70 1.10 0.70 60.0 2.0 -50 -50}
+} -result {0.30 -0.20 -0.70 1.10 0.70 60.0 2.0 -50 -50 0.00}
+
+test loop-edge-bump {a doubling of the output just after TXEN falls reads 6 dB} -setup {
+    set folder [makeDirectory loop_bump]
+    loop_record $folder {0.5e-6 1.2e-6 1.0 0.3 1.2e-6 1.9e-6 0.31623 -0.2 1.9e-6 2.6e-6 0.1 -0.7 2.6e-6 3.3e-6 0.056234 1.1} 2.0
+} -body {
+    figure [run_post loop_post.tcl $folder] burst_edge_rise_db
+} -cleanup {
+    removeDirectory loop_bump
+} -result 6.02
 
 test loop-worst-order {the worst error is the same whichever level holds it} -setup {
     set folder [makeDirectory loop_order]

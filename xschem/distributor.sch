@@ -17,6 +17,7 @@ C {opin.sym} -400 -130 0 0 {name=p10 lab=ictla}
 C {opin.sym} -400 -100 0 0 {name=p11 lab=ictlb}
 C {opin.sym} -400 -70 0 0 {name=p12 lab=ibiasa}
 C {opin.sym} -400 -40 0 0 {name=p13 lab=ibiasb}
+C {opin.sym} -400 -10 0 0 {name=p14 lab=off}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=M0 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=iref}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=iref}
@@ -217,3 +218,15 @@ C {lab_pin.sym} 880 1250 0 0 {name=l130 lab=on}
 C {lab_pin.sym} 920 1280 0 1 {name=l131 lab=x}
 C {lab_pin.sym} 920 1250 0 1 {name=l132 lab=vbat}
 T {fwd_en low pulls x to vbat, zero output} 940 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1250 0 0 {name=M31 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 1220 0 1 {name=l201 lab=vbat}
+C {lab_pin.sym} 1180 1250 0 0 {name=l202 lab=on}
+C {lab_pin.sym} 1220 1280 0 1 {name=l203 lab=off}
+C {lab_pin.sym} 1220 1250 0 1 {name=l204 lab=vbat}
+T {clamp driver, off is high while fwd_en is low} 1240 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 1250 0 0 {name=M32 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1520 1220 0 1 {name=l205 lab=off}
+C {lab_pin.sym} 1480 1250 0 0 {name=l206 lab=on}
+C {lab_pin.sym} 1520 1280 0 1 {name=l207 lab=vss}
+C {lab_pin.sym} 1520 1250 0 1 {name=l208 lab=vss}
+T {clamp driver} 1540 1290 0 0 0.2 0.2 {}

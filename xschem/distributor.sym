@@ -7,8 +7,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 260 {}
-T {@symname} -60 265 0 0 0.3 0.3 {}
+B 4 -80 -20 80 280 {}
+T {@symname} -60 285 0 0 0.3 0.3 {}
 T {@name} -60 -40 0 0 0.3 0.3 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=vbat dir=inout}
 L 4 -100 0 -80 0 {}
@@ -49,3 +49,6 @@ T {ibiasa} -75 214 0 0 0.15 0.15 {}
 B 5 -82.5 237.5 -77.5 242.5 {name=ibiasb dir=out}
 L 4 -100 240 -80 240 {}
 T {ibiasb} -75 234 0 0 0.15 0.15 {}
+B 5 -82.5 257.5 -77.5 262.5 {name=off dir=out}
+L 4 -100 260 -80 260 {}
+T {off} -75 254 0 0 0.15 0.15 {}

@@ -7,8 +7,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 160 {}
-T {@symname} -60 165 0 0 0.3 0.3 {}
+B 4 -80 -20 80 180 {}
+T {@symname} -60 185 0 0 0.3 0.3 {}
 T {@name} -60 -40 0 0 0.3 0.3 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=vbat dir=inout}
 L 4 -100 0 -80 0 {}
@@ -28,9 +28,12 @@ T {gp} -75 74 0 0 0.15 0.15 {}
 B 5 -82.5 97.5 -77.5 102.5 {name=gn dir=in}
 L 4 -100 100 -80 100 {}
 T {gn} -75 94 0 0 0.15 0.15 {}
-B 5 -82.5 117.5 -77.5 122.5 {name=dp dir=inout}
+B 5 -82.5 117.5 -77.5 122.5 {name=off dir=in}
 L 4 -100 120 -80 120 {}
-T {dp} -75 114 0 0 0.15 0.15 {}
-B 5 -82.5 137.5 -77.5 142.5 {name=dn dir=inout}
+T {off} -75 114 0 0 0.15 0.15 {}
+B 5 -82.5 137.5 -77.5 142.5 {name=dp dir=inout}
 L 4 -100 140 -80 140 {}
-T {dn} -75 134 0 0 0.15 0.15 {}
+T {dp} -75 134 0 0 0.15 0.15 {}
+B 5 -82.5 157.5 -77.5 162.5 {name=dn dir=inout}
+L 4 -100 160 -80 160 {}
+T {dn} -75 154 0 0 0.15 0.15 {}

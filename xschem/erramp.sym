@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 200 80 200 {}
-L 4 -80 -20 -80 200 {}
-L 4 80 -20 80 200 {}
+L 4 -80 240 80 240 {}
+L 4 -80 -20 -80 240 {}
+L 4 80 -20 80 240 {}
 T {@symname} -70 -45 0 0 0.2 0.2 {}
 T {@name} -70 -65 0 0 0.2 0.2 {}
 L 7 -100 0 -80 0 {}
@@ -43,3 +43,9 @@ T {vpark} -75 154 0 0 0.15 0.15 {}
 L 7 -100 180 -80 180 {}
 B 5 -102.5 177.5 -97.5 182.5 {name=ibias dir=inout}
 T {ibias} -75 174 0 0 0.15 0.15 {}
+L 7 -100 200 -80 200 {}
+B 5 -102.5 197.5 -97.5 202.5 {name=vsetp dir=in}
+T {vsetp} -75 194 0 0 0.15 0.15 {}
+L 7 -100 220 -80 220 {}
+B 5 -102.5 217.5 -97.5 222.5 {name=vsetn dir=in}
+T {vsetn} -75 214 0 0 0.15 0.15 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 160 80 160 {}
-L 4 -80 -20 -80 160 {}
-L 4 80 -20 80 160 {}
+L 4 -80 240 80 240 {}
+L 4 -80 -20 -80 240 {}
+L 4 80 -20 80 240 {}
 T {@symname} -70 -45 0 0 0.2 0.2 {}
 T {@name} -70 -65 0 0 0.2 0.2 {}
 L 7 -100 0 -80 0 {}
@@ -37,3 +37,15 @@ T {vctrl} -75 114 0 0 0.15 0.15 {}
 L 7 -100 140 -80 140 {}
 B 5 -102.5 137.5 -97.5 142.5 {name=rst dir=in}
 T {rst} -75 134 0 0 0.15 0.15 {}
+L 7 -100 160 -80 160 {}
+B 5 -102.5 157.5 -97.5 162.5 {name=byp1 dir=in}
+T {byp1} -75 154 0 0 0.15 0.15 {}
+L 7 -100 180 -80 180 {}
+B 5 -102.5 177.5 -97.5 182.5 {name=byp1b dir=in}
+T {byp1b} -75 174 0 0 0.15 0.15 {}
+L 7 -100 200 -80 200 {}
+B 5 -102.5 197.5 -97.5 202.5 {name=byp2 dir=in}
+T {byp2} -75 194 0 0 0.15 0.15 {}
+L 7 -100 220 -80 220 {}
+B 5 -102.5 217.5 -97.5 222.5 {name=byp2b dir=in}
+T {byp2b} -75 214 0 0 0.15 0.15 {}
