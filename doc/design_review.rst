@@ -71,28 +71,26 @@ First review
        into the V-to-I dead zone, so the first burst starts near full power.
      - major
      - TXEN low forces zero forward current and parks the integrator at the
-       V-to-I threshold; the logic parks it at CALDONE too. Still open: with
-       zero control current the drivers pass -30 dBm, over the -36 dBm floor
-       of the mask.
-     - output_txen_low row on the loop bench (listed as pending); model
-       bursts not built yet
+       V-to-I threshold; the logic parks it at CALDONE too. Gate clamps on
+       every driver gate (T1) hold the output under the -36 dBm floor of the
+       mask while TXEN is low.
+     - output_txen_low row on the loop bench; model bursts not built yet
    * - R8
      - Loop-gain spread over corners as well as level leaves too little phase
        margin at the fastest corner.
      - major
-     - Forward gain is set by ratios (IBIAS clamp, resistor-ratio V-to-I) and
-       the non-dominant poles are budgeted at the highest crossover. Still
-       open: the first-cut drivers run class C at low levels, so their gain
-       spreads far more than 8:1 between ss_hot and ff_cold (design note on
-       the forward gain spread).
-     - step and loop benches at ss_hot and ff_cold (listed as pending)
+     - Forward gain is set by ratios (IBIAS clamp, resistor-ratio V-to-I,
+       an RF-driven replica in each biasgen, T1) and the level spread is
+       taken out by the integrator's set-level ranges (T2). The non-dominant
+       poles are budgeted at the highest crossover.
+     - step and loop benches at every corner; make loopgain
    * - R9
      - At -10 dBm the biasgen diode carries only a few microamps and its gate
        pole falls onto the crossover.
      - major
      - Each biasgen drives the driver gates through a follower with a
-       75 uA standing current; its gate-node pole stays at 28 MHz or more
-       from 0.5 to 100 uA at tt.
+       100 uA standing current, matched to the 50 uA replica follower at
+       half its size.
      - step bench at -10 dBm (settle_min_us, overshoot_min_db)
    * - R10
      - The CI time budget assumed 1 ms a time point.
@@ -130,20 +128,20 @@ Second review
      - No closed-loop row runs with the extracted core, so a tap capacitance
        that moves the divider ratio ships unseen.
      - major
-     - Not built yet: the core is not drawn. Once it is, loop, step, startcal
-       and maxout take the extracted detcore.
-     - extracted_loop is listed as pending
+     - detcore is drawn and extracted, and loop, step, startcal and maxout
+       simulate the extraction at every corner.
+     - every row of the whole circuit (README)
    * - S3
      - Clamping the bias current does not bound the RF swing, so ff_cold at
        4.2 V can exceed the stress limit while ss_hot just reaches +10 dBm.
      - major
-     - The case holds for the output spread: full scale runs from +9.7 dBm at
-       ss_hot to +13.8 dBm at ff_cold with 4.2 V. The cascode gates at
-       0.85 VBAT keep the peak drain-source voltage at 4.43 V, under the
-       5.0 V limit but over the 4.7 V budget. The set-level clamp is not
-       built yet.
-     - maxout vds_peak_v at every corner with 4.2 V; set_level_clamp is
-       listed as pending
+     - No set-level clamp is built. With the RF-driven replica (T1) full
+       scale runs from +12.2 dBm at ss_hot to +14.0 dBm at ff_cold, and the
+       peak drain-source voltage at 4.2 V is 3.80 to 4.19 V over the four
+       corners, within the 4.7 V budget, so a clamp would guard nothing that
+       the stress row needs.
+     - maxout vds_peak_v at every corner with 4.2 V (maxout runs on the
+       extracted detcore, README)
    * - S4
      - The error amplifier's offset has no budget, so the trim range holds
        fewer sigmas than planned.
@@ -215,6 +213,8 @@ from the sign-off run named in the README unless a run is named here.
        were still to come.
      - major
      - .ci/run prints the CPU time of the whole run beside its wall time.
+       Not met yet: the whole run is estimated at about 600 CPU minutes
+       against 150 (README).
      - the CPU time printed by .ci/run (README)
    * - T4
      - Trim DAC weights made of one instance with m share one mismatch draw.
@@ -259,13 +259,15 @@ from the sign-off run named in the README unless a run is named here.
      - The extracted core puts every unit finger, DAC unit and dummy into the
        closed-loop benches.
      - major
-     - Re-timed from the measured run (README). startcal steps with a 100 ns
-       ceiling between clock edges.
+     - Not met yet. startcal steps with a 100 ns ceiling between clock
+       edges, and every bench's minutes was raised for the dearer runs, but
+       the closed-loop benches still have to be shortened or split.
      - the CPU time printed by .ci/run and each bench's minutes
    * - T11
      - The biasgen follower closes a loop through the replica whose gate
        isolation puts a pole near 200 MHz inside it.
      - major
-     - The replica and the driver gates have separate matched followers, and
-       the control node carries 0.17 pF in series with 3 kohm.
+     - The replica and the driver gates have separate followers at one
+       current density, and the control node carries 76 fF in series with
+       5 kohm.
      - own rows biasgen_overshoot and biasgen_bandwidth at every corner

@@ -13,6 +13,8 @@ foreach name {times rfout vset txen vctrl supply} {
     set $name [lrange [set $name] $first end]
 }
 set series [measure::period_power $times $rfout 900e6]
+# the carrier couples into the set-level pins, so levels are read per period
+set vset [measure::period_smooth $times $vset 900e6]
 
 # level errors
 set levels {err_p10_db 10 err_0_db 0 err_m10_db -10 err_m15_db -15}

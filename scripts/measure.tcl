@@ -69,9 +69,17 @@ proc measure::set_level_dbm {volts} {
 # mean of v^2/R over each whole period, trapezoidal
 proc measure::period_power {times values frequency} {
     variable load_ohm
+    return [lmap point [period_average $times $values $frequency 1] {
+        lassign $point end mean start
+        list $end [expr {$mean / $load_ohm}] $start
+    }]
+}
+
+# mean of v, or of v^2, over each whole period, trapezoidal
+proc measure::period_average {times values frequency {square 0}} {
     set count [llength $times]
     if {$count != [llength $values] || $count < 2} {
-        error "measure: period_power needs equal time and value lists"
+        error "measure: period averages need equal time and value lists"
     }
     set period [expr {1.0 / $frequency}]
     set first [lindex $times 0]
@@ -103,12 +111,16 @@ proc measure::period_power {times values frequency} {
                 set a [expr {max($a, $start)}]
                 set va [expr {$v0 + ($v1 - $v0) * ($a - $t0) / ($t1 - $t0)}]
                 set vb [expr {$v0 + ($v1 - $v0) * ($b - $t0) / ($t1 - $t0)}]
-                set sum [expr {$sum + 0.5 * ($b - $a) * ($va * $va + $vb * $vb)}]
+                if {$square} {
+                    set sum [expr {$sum + 0.5 * ($b - $a) * ($va * $va + $vb * $vb)}]
+                } else {
+                    set sum [expr {$sum + 0.5 * ($b - $a) * ($va + $vb)}]
+                }
                 set started 1
             }
             if {$b >= $stop} {
                 if {$started} {
-                    lappend result [list $stop [expr {$sum / $period / $load_ohm}] $start]
+                    lappend result [list $stop [expr {$sum / $period}] $start]
                 }
                 set sum 0.0
                 set start $stop
@@ -120,6 +132,21 @@ proc measure::period_power {times values frequency} {
     }
     if {[llength $result] == 0} {
         error "measure: the record holds no whole period"
+    }
+    return $result
+}
+
+# each sample replaced by the mean of its whole period, so that carrier ripple leaves a held level
+proc measure::period_smooth {times values frequency} {
+    set means [period_average $times $values $frequency]
+    set index 0
+    set last [expr {[llength $means] - 1}]
+    set result {}
+    foreach t $times {
+        while {$index < $last && [lindex $means $index 0] < $t} {
+            incr index
+        }
+        lappend result [lindex $means $index 1]
     }
     return $result
 }
@@ -382,9 +409,10 @@ proc measure::level_errors {series times vset enabled names window {min_length 0
         if {[sample_at $times $enabled $middle] < 0.9} {
             continue
         }
-        set name [level_name [set_level_dbm $volts] $names]
+        set level [set_level_dbm [mean_between $times $vset [expr {$end - $window}] $end]]
+        set name [level_name $level $names]
         set power [window_power $series [expr {$end - $window}] $end]
-        dict set result $name [list [expr {[dbm $power] - [set_level_dbm $volts]}] [expr {$end - $window}] $end]
+        dict set result $name [list [expr {[dbm $power] - $level}] [expr {$end - $window}] $end]
     }
     return $result
 }

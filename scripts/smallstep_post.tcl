@@ -12,6 +12,8 @@ foreach name {times rfout vset} {
     set $name [lrange [set $name] $first end]
 }
 set series [measure::period_power $times $rfout 900e6]
+# the carrier couples into the set-level pins, so levels are read per period
+set vset [measure::period_smooth $times $vset 900e6]
 
 # each small step, named by the level it starts from
 set found {}

@@ -29,7 +29,7 @@ proc write_rows {path header rows} {
 }
 
 # piecewise set level (V), output amplitude (V) and extras against time
-proc loop_record {folder levels {bump 1.0}} {
+proc loop_record {folder levels {bump 1.0} {ripple 0.0}} {
     set rows {}
     set step [expr {1.0 / 900e6 / 32}]
     for {set t 0.0} {$t <= 3.6e-6} {set t [expr {$t + $step}]} {
@@ -47,6 +47,7 @@ proc loop_record {folder levels {bump 1.0}} {
         set txen [expr {$t >= 0.3e-6 && $t < 3.35e-6 ? 1.8 : 0.0}]
         set vctrl [expr {$t < 1.2e-6 ? 1.0 : max(0.4, 1.0 - 2e6 * ($t - 1.2e-6))}]
         set supply [expr {$t >= 0.5e-6 && $t < 1.2e-6 ? 0.06 : 0.02}]
+        set vset [expr {$vset + $ripple * cos(2 * $::pi * 900e6 * $t)}]
         lappend rows [list $t [expr {$amplitude * sin(2 * $::pi * 900e6 * $t)}] $vset $txen $vctrl $supply]
     }
     write_rows [file join $folder loop.dat] "time v(rfout) vset v(txen) v(vctrl) supply" $rows
@@ -73,6 +74,16 @@ test loop-edge-bump {a doubling of the output just after TXEN falls reads 6 dB} 
 } -cleanup {
     removeDirectory loop_bump
 } -result 6.02
+
+test loop-set-ripple {carrier ripple of 3 mV on the set-level pins leaves the level errors as they are} -setup {
+    set folder [makeDirectory loop_ripple]
+    loop_record $folder {0.5e-6 1.2e-6 1.0 0.3 1.2e-6 1.9e-6 0.31623 -0.2 1.9e-6 2.6e-6 0.1 -0.7 2.6e-6 3.3e-6 0.056234 1.1} 1.0 3e-3
+} -body {
+    set figures [run_post loop_post.tcl $folder]
+    list [figure $figures err_p10_db] [figure $figures err_0_db] [figure $figures err_m10_db] [figure $figures err_m15_db]
+} -cleanup {
+    removeDirectory loop_ripple
+} -result {0.30 -0.20 -0.70 1.10}
 
 test loop-worst-order {the worst error is the same whichever level holds it} -setup {
     set folder [makeDirectory loop_order]
@@ -256,5 +267,59 @@ test trimdac-known {step of a known sweep on both loads} -setup {
 } -cleanup {
     removeDirectory trimdac_known
 } -result 0.400
+
+# replica gate bias with a first-order step at 450 ns, a ringing one at 850 ns, and the output at three levels
+# the large step between them comes after the window that ends the first
+proc biasgen_record {folder} {
+    set rows {}
+    set step [expr {1.0 / 900e6 / 32}]
+    for {set t 0.0} {$t <= 1450e-9} {set t [expr {$t + $step}]} {
+        set bias 1.0
+        if {$t > 450e-9} {
+            set bias [expr {1.0 + 0.01 * (1 - exp(-($t - 450e-9) / 10e-9))}]
+        }
+        if {$t > 655e-9} {
+            set bias 1.2
+        }
+        if {$t > 850e-9} {
+            set x [expr {($t - 850e-9) / 5e-9}]
+            set bias [expr {1.2 + 0.02 * (1 - exp(-$x) * cos($x))}]
+        }
+        set amplitude [expr {$t < 650e-9 ? 0.1 : ($t < 1000e-9 ? 1.0 : 0.001)}]
+        if {$t > 1252e-9} {
+            set amplitude [expr {0.001 + 0.299 * (1 - exp(-($t - 1252e-9) / 10e-9))}]
+        }
+        set ripple [expr {0.2 * sin(2 * $::pi * 900e6 * $t)}]
+        lappend rows [list $t [expr {$amplitude * sin(2 * $::pi * 900e6 * $t)}] \
+            [expr {$bias + $ripple}] [expr {$bias - $ripple}] $bias]
+    }
+    write_rows [file join $folder biasgen.dat] "time v(rfout) v(xbiasa.grp) v(xbiasa.grn) v(gpa)" $rows
+}
+
+test biasgen-known {overshoot, bandwidth and output levels of a known record} -setup {
+    set folder [makeDirectory biasgen_known]
+    biasgen_record $folder
+} -body {
+    set figures [run_post biasgen_post.tcl $folder]
+    # 10-90% of a 10 ns first order is 22.0 ns, so 15.9 MHz; 1 - exp(-x) cos(x) peaks 6.7% high
+    list [figure $figures bandwidth_lo_mhz 1] [figure $figures overshoot_lo_pct 1] \
+        [figure $figures overshoot_hi_pct 1] [figure $figures overshoot_pct 1] \
+        [figure $figures pout_lo_dbm 0] [figure $figures pout_hi_dbm 0] [figure $figures pout_off_dbm 0]
+} -cleanup {
+    removeDirectory biasgen_known
+} -result {15.9 0.0 6.7 6.7 -10 10 -50}
+
+test biasgen-no-step {a bias that never moves fails} -setup {
+    set folder [makeDirectory biasgen_still]
+    set rows {}
+    for {set t 0.0} {$t <= 1450e-9} {set t [expr {$t + 1e-10}]} {
+        lappend rows [list $t [expr {0.1 * sin(2 * $::pi * 900e6 * $t)}] 1.0 1.0 1.0]
+    }
+    write_rows [file join $folder biasgen.dat] "time v(rfout) v(xbiasa.grp) v(xbiasa.grn) v(gpa)" $rows
+} -body {
+    run_post biasgen_post.tcl $folder
+} -cleanup {
+    removeDirectory biasgen_still
+} -returnCodes error -match glob -result {*moved the bias by only*}
 
 cleanupTests

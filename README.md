@@ -2,7 +2,7 @@
 
 andpowerloop is a closed-loop output-power control IP for the 900 MHz GSM band of a handset transmitter on SKY130. It holds a differential PA driver at a set level between -10 and +10 dBm, runs directly from the battery (3.0 to 4.2 V) with 1.8 V control, and nulls its own loop offset at every power-up.
 
-A square-law MOS detector on the output is compared with a matched replica that is driven by the DC set level, so the detector law and gain cancel and the loop regulates the output against a ratio of matched parts. One integrating error amplifier turns the difference into one control voltage. A current-mode distributor routes the control current to two matched driver paths, each biased by its own current-to-gate bias generator, and a lumped transformer model combines the two drivers into the 50 ohm load. At enable, a successive-approximation search in SystemVerilog trims the loop offset with a 6-bit current DAC, using a StrongARM comparator on the integrator output.
+A square-law MOS detector on the output is compared with a matched replica that is driven by the DC set level, so the detector law and gain cancel and the loop regulates the output against a ratio of matched parts. One integrating error amplifier turns the difference into one control voltage. A current-mode distributor routes the control current to two matched driver paths. Each path's bias generator holds a replica of one driver finger that takes the same RF drive through one unit of the input coupling capacitor, so the control current sets the average current of an RF-driven device whatever its conduction angle, and the output amplitude follows the control current almost linearly at every corner. The square-law detector would then make the loop gain grow with the set level, so the integrating resistors switch in three set-level ranges that take that growth back out. A lumped transformer model combines the two drivers into the 50 ohm load. At enable, a successive-approximation search in SystemVerilog trims the loop offset with a 6-bit current DAC, using a StrongARM comparator on the integrator output.
 
 ```
  RFINP/N ──┬──────────────┐
@@ -31,34 +31,68 @@ A square-law MOS detector on the output is compared with a matched replica that 
 
 ## Results
 
-Every figure below is from the transistor-level schematics (no layout is drawn yet), from one full sign-off run of this revision (`make check`, report in `build/signoff/andpowerloop/`). Corners are tt (3.6 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_cold (4.2 V, -40 C), with the high passive corners at ss and the low ones at ff. Rows with a mismatch set run 20 fixed-seed samples at tt. The full list of what is not met or not built is `signoff/pending`.
+Corners are tt (3.6 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_cold (4.2 V, -40 C), with the high passive corners at ss and the low ones at ff. Rows with a mismatch set run 20 fixed-seed samples at tt. The full list of what is not met or not built is `signoff/pending`.
 
-| row | limit | tt | ss_cold | ss_hot | ff_cold | status |
+No whole sign-off of this revision has completed yet. The clean-clone run of commit 47381af signed detcore off (`SIGNOFF PASS detcore`) and was still in the closed-loop benches of the whole circuit when this revision was written. The figures below therefore come from the runs named in the source column, all made with `signoff sim` on this revision's circuits unless the column says otherwise. "Extracted" means that detcore is the extraction of its layout and every other block its schematic, as in the sign-off of the whole circuit.
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|---|
-| maximum output (dBm) | >= 10 | 12.43 | 10.78 | 9.68 | 13.84 | missed at ss_hot |
-| level error at +10 dBm (dB) | +-1.5 | 0.16 | -0.18 | -0.37 | 0.40 | met |
-| level error at 0 dBm (dB) | +-1.5 | 0.08 | -0.09 | 1.96 | 0.33 | missed at ss_hot |
-| level error at -10 dBm (dB) | +-1.5 | 0.19 | -0.01 | 4.27 | -0.85 | missed at ss_hot; limit cycle at ff_cold |
-| level error at -15 dBm (dB, stretch) | +-2 | 0.43 | 0.29 | 3.25 | 2.85 | missed at ss_hot and ff_cold |
-| step to +10 dBm, settling (us) | <= 0.5 | 0.15 | 0.17 | 0.30 | 0.06 | met |
-| step to +10 dBm, overshoot (dB) | <= 1 | 0.01 | 0.01 | 0.05 | 0.00 | met |
-| step to -10 dBm, settling (us) | <= 0.5 | 0.14 | 0.14 | 0.90 | 0.90 | missed at ss_hot and ff_cold |
-| step to -10 dBm, overshoot (dB) | <= 1 | 0.06 | 0.06 | 0.54 | 20.6 | missed at ff_cold |
-| peak driver Vds at 4.2 V (V) | <= 5.0 | 4.07 | 3.85 | 3.55 | 4.43 | met |
-| total power at +10 dBm (mW) | <= 70 | 44.9 | | | | met |
-| detector output at -10 dBm (mV) | >= 4 | 4.50 | 5.74 | 4.40 | 4.63 | met |
-| trim step (mV) | 0.3 to 0.5 | 0.379 | 0.411 | 0.440 | 0.319 | met |
-| error amplifier phase margin (deg) | >= 60 | 66.6 | 74.1 | 70.9 | 63.0 | met |
-| calibration time (us) | <= 250 | 207.5 | 207.5 | 207.5 | 207.5 | met |
-| loop offset after calibration, worst of 20 (mV) | <= 0.5 | 0.23 | | | | met |
-| loop offset before trim, sigma of 20 (mV) | <= 2.2 | 2.12 | | | | met |
-| comparator offset, sigma of 20 (mV) | < 5 | 3.59 | | | | met |
-| harmonics at full power, H2 and H3 (dBc, stretch) | <= -25 | -65, -37 | -63, -32 | -67, -39 | -59, -28 | met |
-| output with TXEN low (dBm, own row) | <= -36 | -29.9 | -33.4 | -29.9 | -30.4 | missed |
+| maximum output (dBm) | >= 10 | 13.76 | 12.47 | 12.19 | 13.95 | maxout, extracted |
+| peak driver Vds at 4.2 V (V) | <= 5.0 | 3.97 | 3.91 | 3.80 | 4.19 | maxout at vbat = 4.2, extracted |
+| harmonics at full power, H2 and H3 (dBc, stretch) | <= -25 | -57, -24.9 | -62, -34 | -58, -29 | -55, -23.5 | maxout, extracted |
+| level error at +10, 0, -10 dBm (dB) | +-1.5 | 0.15, 0.06, 0.24 | | | | loop at tt, detcore schematic, lowest range 17 kohm |
+| level error at -15 dBm (dB, stretch) | +-2 | 0.79 | | | | as above |
+| total power at +10 dBm (mW) | <= 70 | 49.1 | | | | as above |
+| output with TXEN low (dBm, own row) | <= -36 | -50.8 | | | | as above |
+| rise after the TXEN falling edge (dB, own row) | <= 0.5 | 0.0 | | | | as above |
+| output with fwd_en low (dBm, own row) | <= -45 | -49.7 | -48.1 | -49.8 | -48.7 | biasgen bench, schematic |
+| biasgen overshoot, worst of two currents (%, own row) | <= 20 | 11.2 | 9.5 | 14.1 | 14.4 | biasgen bench, schematic |
+| biasgen bandwidth, slower step (MHz, own row) | >= 21 | 32.9 | 33.0 | 26.1 | 43.6 | biasgen bench, schematic |
+| detector output at -10 dBm (mV) | >= 4 | 4.30 | 5.43 | 4.17 | 4.47 | signoff/detcore.toml, extracted |
+| trim step (mV) | 0.3 to 0.5 | 0.379 | 0.411 | 0.440 | 0.319 | trimdac, schematic |
+| error amplifier phase margin (deg) | >= 60 | 74.4 | 77.3 | 78.2 | 70.9 | erramp, schematic |
+| calibration time (us) | <= 250 | 207.5 | | | | startcal, extracted |
+| loop offset after calibration, worst of 20 (mV) | <= 0.5 | 0.169 | | | | startcal mismatch set, extracted |
+| loop offset before trim, sigma of 20 (mV, own row) | <= 2.2 | 1.44 | | | | startcal mismatch set, extracted |
+| start-up bias ratio (own row) | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | 1.000 | startup, detcore schematic |
+| start-up bias settling (us, own row) | <= 16 | 2.24 | 2.31 | 2.16 | 2.33 | startup, detcore schematic |
 
-At tt the loop holds +10, 0 and -10 dBm within 0.2 dB after calibration, which is the main function on transistors. Over corners the first-cut forward path is not closed yet: at low levels the drivers run class C on the RF drive, so the forward gain falls at 85 C and rises steeply at -40 C (design note on the forward gain spread). The model, the logic's own bench and flow, the drawn core and the planted faults are not built yet.
+The step rows have no figure of this revision at the corners yet. The loop's small-step runs (`make loopgain`, extracted) give the crossover and phase margin that they depend on. At ss_hot, the slowest corner, the crossover is 0.87 MHz at -10 dBm and 1.02 MHz at +10 dBm, with 70 degrees of equivalent phase margin at both. At tt with the earlier 17 kohm lowest range it was 1.19 and 1.45 MHz, and at ff_cold, the fastest, 2.30 and 2.76 MHz with 73 and 74 degrees. The built 14 kohm range raises the tt and ff_cold figures by about 1.2 times. The offset before trim on the detcore schematic reads 2.20 mV with the same seeds, because the schematic and the extraction draw their mismatch in a different order.
 
-The RF benches leave the time step to ngspice's truncation-error control once RF is on, with a 20 ns ceiling during calibration. The loop bench prints the resulting density, 44 to 58 points an RF period at +10 dBm. On 8 cores the whole of .ci/run took 47 and 51 min in two runs of this design, and its longest single run, the loop bench at ss_cold, took 33 min.
+CPU time is not within its budget. The extracted detcore and the reworked forward path made each closed-loop run several times dearer than the first cut: on a loaded machine a loop run took 29 CPU-minutes with detcore as a schematic, and a maxout run about 24 CPU-minutes on the extraction. A whole run is estimated at about 600 CPU-minutes, against 150, and about 100 minutes of wall time on 8 cores. The closed-loop benches must be shortened before CI can land on a 2-core machine.
+
+## Crossed corners
+
+The block benches also ran once at the crossings that the specification's ranges allow beyond the locked corners (`make crossed`, configuration `benches/crossed.toml`, outside CI). The figures below are from the schematics, with detcore as a schematic, from runs made before the error amplifier's offset rework. After the rework the erramp bench gave 65.1 and 64.0 degrees at ff_hot_3v0 and ss_lowrc_hot (0.6 V input).
+
+| corner | process | temperature | resistors and capacitors | battery |
+|---|---|---|---|---|
+| ss_cold_4v2 | ss | -40 C | high | 4.2 V |
+| ss_hot_4v2 | ss | 85 C | high | 4.2 V |
+| ff_cold_3v0 | ff | -40 C | low | 3.0 V |
+| ff_hot_3v0 | ff | 85 C | low | 3.0 V |
+| ss_lowrc_cold | ss | -40 C | low | 3.0 V |
+| ss_lowrc_hot | ss | 85 C | low | 3.0 V |
+| ff_highrc_cold | ff | -40 C | high | 4.2 V |
+| ff_highrc_hot | ff | 85 C | high | 4.2 V |
+
+| row | limit | ss_cold_4v2 | ss_hot_4v2 | ff_cold_3v0 | ff_hot_3v0 | ss_lowrc_cold | ss_lowrc_hot | ff_highrc_cold | ff_highrc_hot |
+|---|---|---|---|---|---|---|---|---|---|
+| detector output at -10 dBm (mV) | >= 4 | 5.80 | 4.45 | 4.67 | **3.58** | 4.69 | **3.58** | 5.74 | 4.44 |
+| trim step (mV) | 0.3 to 0.5 | 0.411 | 0.440 | 0.319 | 0.339 | 0.308 | 0.330 | 0.425 | 0.451 |
+| error amplifier phase margin (deg) | >= 60 | 76.6 | 73.2 | 65.6 | 60.3 | 62.0 | 60.5 | 79.8 | 73.5 |
+| comparator offset, one sample (mV) | | 2.89 | 2.88 | -3.11 | 3.87 | 2.89 | 2.88 | -3.11 | 3.87 |
+| start-up bias ratio | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
+| start-up bias settling (us) | <= 16 | 2.31 | 2.16 | 2.33 | 2.19 | 2.37 | 2.24 | 2.27 | 2.11 |
+| driver gate peak at power-up (mV) | | **1018** | 347 | 252 | 285 | 230 | 258 | 351 | 363 |
+| biasgen overshoot (%) | <= 20 | 14.0 | 14.1 | 10.7 | 11.0 | 9.0 | 9.1 | 16.7 | 16.7 |
+| biasgen bandwidth (MHz) | >= 21 | 35.4 | 24.9 | 44.9 | 31.3 | 45.2 | 31.7 | 35.4 | 24.8 |
+| output with fwd_en low (dBm) | <= -45 | -50.1 | -52.3 | -48.4 | -49.8 | -48.7 | -50.6 | -49.8 | -51.3 |
+| maximum output (dBm) | >= 10 | 13.13 | 12.43 | 12.18 | 11.55 | 12.02 | 11.31 | 13.09 | 12.47 |
+| peak driver Vds (V) | <= 5.0 | 3.79 | 3.59 | 3.44 | 3.23 | 3.52 | 3.29 | 3.65 | 3.45 |
+| H3 at full power (dBc, stretch) | <= -25 | -28.9 | -30.7 | **-23.1** | -25.1 | **-24.4** | -27.3 | -28.1 | -29.5 |
+
+Three cases failed and are listed in `signoff/pending`. The detector output falls to 3.58 mV at 85 C with the low resistor corner, where the low load resistor and the mobility at 85 C add up. With VBAT up before VDD, the distributor's level shifter can settle with the forward path enabled, and at ss_cold_4v2 the driver gates reached 1.02 V for about 50 ns when VDD came up. H3 misses the stretch limit at -40 C with low passives. The comparator's single-sample offset and the start-up gate peak have no row. Peak Vds at the 3.0 V crossings is at 3.0 V, the others at 4.2 V. `make crossed` took about 130 CPU-minutes on a loaded machine, most of it in the eight maxout runs.
 
 ## Ports
 
@@ -103,19 +137,23 @@ The project needs the tools of its machine: ngspice 45 with the XSPICE code mode
 | `make startcal` | power-up with RF off at the typical corner, with 20 mismatch samples; prints the trim code found, the residual and the offset before trim |
 | `make corners` | every corner bench at tt, ss_cold, ss_hot and ff_cold, one log each in `build/runs/` |
 | `make mismatch` | the 20-sample mismatch sets of startcal and the comparator |
-| `make layout`, `make model`, `make datasheet` | not built yet; they say so and fail |
+| `make layout` | draws detcore with `layout/detcore.tcl` in Magic, then runs `signoff run` on `signoff/detcore.toml` (DRC, LVS, extraction, the detector row on the extracted core) |
+| `make crossed` | the block benches at the crossed corners of `benches/crossed.toml`, outside CI; table in `build/runs/crossed.md` |
+| `make loopgain` | 0.5 dB set steps at -10 and +10 dBm at every corner for the loop's crossover and phase margin, outside CI |
+| `make model`, `make datasheet` | not built yet; they say so and fail |
 
-`.ci/run` installs what the distribution serves (Tcl, make), checks for the machine's EDA tools, runs `make check` and prints its own wall time.
+`make check` signs off `signoff/detcore.toml` before `signoff/andpowerloop.toml`, because every bench of the whole circuit simulates the extracted detcore. `.ci/run` installs what the distribution serves (Tcl, make), checks for the machine's EDA tools, runs `make check` and prints its own wall time and the CPU time of the whole run.
 
 ## Layout of the sources
 
 | folder | contents |
 |---|---|
 | `xschem/` | one schematic and symbol a leaf cell, netlisted by make into `build/xschem/` |
+| `layout/` | `detcore.tcl`, the Magic script that draws the detector core |
 | `spice/` | the hand-written top level, `andpowerloop` and its 1.8 V domain `andpowerloop_control` |
 | `rtl/` | `cal_sar.sv`, the calibration search, burst control and trim override |
 | `benches/` | the ngspice decks that the sign-off runs, and their shared bench sources |
 | `scripts/` | the Tcl measurements that the decks' post steps run |
-| `tests/` | tcltest cases for the measurements, with their inputs in `tests/cases/` |
+| `tests/` | tcltest cases for the measurements, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review table and the design notes |
+| `doc/` | the design review table, the design notes and the detcore layout plot with its generator |

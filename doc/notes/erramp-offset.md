@@ -15,4 +15,4 @@ More gate area alone could not fix it without losing phase margin. Doubling the 
 
 Without the bypass capacitors the mirror resistors cost about 5 degrees at a 0.6 V input at ff, 85 C, low R and C. The offset is a DC quantity, so the degeneration is only needed at low frequency, and above 25 MHz the mirror behaves as before. The shorter cascodes, the shared drains and the larger RZ give back the rest of the margin. The resistors take most of the headroom at a 0.6 V input, where the mirror carries 60 uA, so RB1 and RB2 were chosen for the ss and ff corners together. At ss -40 C with a 0.6 V input MT1 keeps only about 10 mV over its saturation voltage.
 
-The same 20 seeds now give 1.20 mV at 1.45 V and 1.81 mV at 0.6 V. On the schematic the startcal mismatch set gives 1.44 mV for the loop offset before trim and at most 0.17 mV after it. The erramp bench gives 64.0 degrees or more of phase margin at every locked corner and at the ff 85 C low-RC and ss 85 C low-RC crossings, with GBW of at least 104 MHz and at most 0.44 mA.
+The same 20 seeds now give 1.20 mV at 1.45 V and 1.81 mV at 0.6 V. With the extracted detector core the startcal mismatch set gives 1.44 mV for the loop offset before trim and at most 0.17 mV after it. With the detector core's schematic it gives 2.20 mV and 0.20 mV, of which the core's own vdet - vrep at mid code is 1.56 mV, so the amplifier's share there is about 1.1 mV. The erramp bench gives 64.0 degrees or more of phase margin at every locked corner and at the ff 85 C low-RC and ss 85 C low-RC crossings, with GBW of at least 104 MHz and at most 0.44 mA.
