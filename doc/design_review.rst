@@ -254,6 +254,10 @@ from the sign-off run named in the README unless a run is named here.
        near 21 MHz, among the envelope and detector-filter poles.
      - major
      - As T2. The lowest range is 14 kohm with its switches against 1.6 pF.
+       The small-step runs read a crossover of 0.87 MHz at -10 dBm at
+       ss_hot, the slowest corner, and 3.33 MHz with 70 degrees of
+       equivalent phase margin at +10 dBm at ff_cold, the fastest (make
+       loopgain, extracted detcore).
      - step rows at both ends and every corner; make loopgain
    * - T10
      - The extracted core puts every unit finger, DAC unit and dummy into the

@@ -57,7 +57,7 @@ No whole sign-off of this revision has completed yet. The clean-clone run of com
 | start-up bias ratio (own row) | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | 1.000 | startup, detcore schematic |
 | start-up bias settling (us, own row) | <= 16 | 2.24 | 2.31 | 2.16 | 2.33 | startup, detcore schematic |
 
-The step rows have no figure of this revision at the corners yet. The loop's small-step runs (`make loopgain`, extracted) give the crossover and phase margin that they depend on. At ss_hot, the slowest corner, the crossover is 0.87 MHz at -10 dBm and 1.02 MHz at +10 dBm, with 70 degrees of equivalent phase margin at both. At tt with the earlier 17 kohm lowest range it was 1.19 and 1.45 MHz, and at ff_cold, the fastest, 2.30 and 2.76 MHz with 73 and 74 degrees. The built 14 kohm range raises the tt and ff_cold figures by about 1.2 times. The offset before trim on the detcore schematic reads 2.20 mV with the same seeds, because the schematic and the extraction draw their mismatch in a different order.
+The step rows have no figure of this revision at the corners yet. The loop's small-step runs (`make loopgain`, extracted) give the crossover and phase margin that they depend on. At ss_hot, the slowest corner, the crossover is 0.87 MHz at -10 dBm and 1.02 MHz at +10 dBm, with 70 degrees of equivalent phase margin at both. At ff_cold, the fastest, it is 2.75 and 3.33 MHz, with 73 and 70 degrees. tt was run only with the earlier 17 kohm lowest range (1.19 and 1.45 MHz). The offset before trim on the detcore schematic reads 2.20 mV with the same seeds, because the schematic and the extraction draw their mismatch in a different order.
 
 CPU time is not within its budget. The extracted detcore and the reworked forward path made each closed-loop run several times dearer than the first cut: on a loaded machine a loop run took 29 CPU-minutes with detcore as a schematic, and a maxout run about 24 CPU-minutes on the extraction. A whole run is estimated at about 600 CPU-minutes, against 150, and about 100 minutes of wall time on 8 cores. The closed-loop benches must be shortened before CI can land on a 2-core machine.
 
