@@ -246,8 +246,9 @@ from the sign-off run named in the README unless a run is named here.
      - major
      - Cause: the error amplifier overshoots the park level by 150 mV for
        about 30 ns as it turns into a follower, while the distributor is
-       still turning off. The driver gate clamps now hold the gates at VSS
-       through that transient.
+       still turning off. The driver gate clamps hold the gates at VSS
+       through most of it: 0.44 dB at tt and 0.12 dB at ss_hot, but 1.16 dB
+       at ff_cold, which is listed as pending.
      - own row burst_edge_rise on the loop bench
    * - T9
      - Designing the loop for the unscaled spread puts the fastest crossover
