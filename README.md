@@ -33,19 +33,19 @@ A square-law MOS detector on the output is compared with a matched replica that 
 
 Corners are tt (3.6 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_cold (4.2 V, -40 C), with the high passive corners at ss and the low ones at ff. Rows with a mismatch set run 20 fixed-seed samples at tt. The full list of what is not met or not built is `signoff/pending`.
 
-No whole sign-off of this revision has completed yet. The clean-clone run of commit 47381af signed detcore off (`SIGNOFF PASS detcore`) and was still in the step benches of the whole circuit when this revision was written. Its loop posts stopped on the carrier ripple of the set-level pins (design note on the set-level ripple), so the loop figures below are that run's records read by this revision's measurement, and ss_cold had not finished. The maxout figures are that run's too. The other figures come from the runs named in the source column, made with `signoff sim` on this revision's circuits. "Extracted" means that detcore is the extraction of its layout and every other block its schematic, as in the sign-off of the whole circuit.
+No whole sign-off of this revision has completed yet. The clean-clone run of commit 47381af signed detcore off (`SIGNOFF PASS detcore`) and was still in the step benches of the whole circuit when this revision was written. Its loop posts stopped on the carrier ripple of the set-level pins (design note on the set-level ripple), so the loop figures below are that run's records read by this revision's measurement. The maxout figures are that run's too. The other figures come from the runs named in the source column, made with `signoff sim` on this revision's circuits. "Extracted" means that detcore is the extraction of its layout and every other block its schematic, as in the sign-off of the whole circuit.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|---|
 | maximum output (dBm) | >= 10 | 13.76 | 12.47 | 12.19 | 13.95 | maxout, extracted, clean-clone run |
 | peak driver Vds at 4.2 V (V) | <= 5.0 | 3.97 | 3.91 | 3.80 | 4.19 | maxout at vbat = 4.2, extracted |
 | harmonics at full power, H2 and H3 (dBc, stretch) | <= -25 | -57, -24.9 | -62, -34 | -58, -29 | -55, -23.5 | maxout, extracted |
-| level error at +10, 0, -10 dBm (dB) | +-1.5 | 0.27, 0.17, 0.31 | | -0.01, -0.01, 0.34 | 0.52, 0.45, 0.56 | loop, extracted |
-| level error at -15 dBm (dB, stretch) | +-2 | 0.78 | | 1.27 | 0.80 | loop, extracted |
+| level error at +10, 0, -10 dBm (dB) | +-1.5 | 0.27, 0.17, 0.31 | -0.09, -0.05, 0.14 | -0.01, -0.01, 0.34 | 0.52, 0.45, 0.56 | loop, extracted |
+| level error at -15 dBm (dB, stretch) | +-2 | 0.78 | 0.73 | 1.27 | 0.80 | loop, extracted |
 | total power at +10 dBm (mW) | <= 70 | 46.4 | | | | loop, extracted |
-| output with TXEN low (dBm, own row) | <= -36 | -49.8 | | -50.1 | -48.5 | loop, extracted |
-| output before the set-level ramp (dBm, own row) | <= -25 | -33.0 | | -31.5 | -38.6 | loop, extracted |
-| rise after the TXEN falling edge (dB, own row) | <= 0.5 | 0.44 | | 0.12 | **1.16** | loop, extracted |
+| output with TXEN low (dBm, own row) | <= -36 | -49.8 | -47.9 | -50.1 | -48.5 | loop, extracted |
+| output before the set-level ramp (dBm, own row) | <= -25 | -33.0 | -46.3 | -31.5 | -38.6 | loop, extracted |
+| rise after the TXEN falling edge (dB, own row) | <= 0.5 | 0.44 | 0.39 | 0.12 | **1.16** | loop, extracted |
 | output with fwd_en low (dBm, own row) | <= -45 | -49.7 | -48.1 | -49.8 | -48.7 | biasgen bench, schematic |
 | biasgen overshoot, worst of two currents (%, own row) | <= 20 | 11.2 | 9.5 | 14.1 | 14.4 | biasgen bench, schematic |
 | biasgen bandwidth, slower step (MHz, own row) | >= 21 | 32.9 | 33.0 | 26.1 | 43.6 | biasgen bench, schematic |
