@@ -6,9 +6,9 @@ detector sensitivity, rf from a 50 ohm source, set level at zero
 vdd vdd 0 {vdd}
 ibias ibias 0 10u
 
-* rf source: 0.1 V pk at rfout from the start, 1.0 V pk from 0.3 us
+* rf source: 0.1 V pk at rfout from the start, 1.0 V pk from 0.2 us
 vrf1 src1 0 sin(0 0.2 900meg 0)
-vrf2 src src1 sin(0 1.8 900meg 0.3u)
+vrf2 src src1 sin(0 1.8 900meg 0.2u)
 rsrc src rfout 50
 rload rfout 0 50
 
@@ -40,12 +40,13 @@ let cm = 1000 * abs(v(vdet) - v(vrep) - $diff0)
 echo "cm_offset_mv = $&cm"
 alter vcmerr dc = 0
 
-* the no-rf level is the operating point; averages span whole rf periods
+* the no-rf level is the operating point; averages span whole rf periods, and the -10 dBm
+* window starts after the filter has settled to within 5 uV (0.1 us, run at tt)
 save vdet vrep
-tran 8.68p 0.5u 0 8.68p
+tran 8.68p 0.32u 0 8.68p
 let out = v(vdet) - v(vrep)
-meas tran m10 avg out from=0.2u to=0.3u
-meas tran vdet_p10 avg v(vdet) from=0.4u to=0.5u
+meas tran m10 avg out from=0.12u to=0.2u
+meas tran vdet_p10 avg v(vdet) from=0.26u to=0.32u
 let vout = 1000 * abs(m10 - $diff0)
 echo "vout_m10_mv = $&vout"
 echo "vdet_p10_v = $&vdet_p10"

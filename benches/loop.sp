@@ -14,14 +14,14 @@ xrf rfinp rfinn rf_drive ratio=2.828 trf=211.2u
 rload rfout 0 50
 
 * set level: zero at the TXEN edge, then +10, 0, -10 and -15 dBm, back to zero before TXEN falls
-vhalf half 0 pwl(0 0 211.4u 0 211.6u 0.5 212.6u 0.5 212.62u 0.158114 213.5u 0.158114 213.52u 0.05
-+ 214.4u 0.05 214.42u 0.028117 215.3u 0.028117 215.4u 0)
+vhalf half 0 pwl(0 0 211.4u 0 211.6u 0.5 212.3u 0.5 212.32u 0.158114 213.0u 0.158114 213.02u 0.05
++ 213.8u 0.05 213.82u 0.028117 214.7u 0.028117 214.8u 0)
 xset vsetp vsetn vcm half set_level
 
 * clock stops after calibration: TXEN must work without it
 vclk clk 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u 210)
 ven en 0 pwl(0 0 1u 0 1.002u {vdd})
-vtxen txen 0 pwl(0 0 211.3u 0 211.302u {vdd} 215.5u {vdd} 215.502u 0)
+vtxen txen 0 pwl(0 0 211.3u 0 211.302u {vdd} 214.9u {vdd} 214.902u 0)
 vtrimovr trimovr 0 0
 vtrimin trimin 0 0
 
@@ -29,14 +29,14 @@ xdut vbat vdd 0 rfinp rfinn rfout vsetp vsetn vcm iref en txen clk trimovr
 + trimin trimin trimin trimin trimin trimin caldone trim5 trim4 trim3 trim2 trim1 trim0 andpowerloop
 
 .options num_threads=1
-.tran 10n 216u 0 20n
+.tran 10n 215.4u 0 20n
 .control
 set wr_singlescale
 set wr_vecnames
-save v(rfout) v(vsetp) v(vsetn) v(txen) v(xdut.vctrl) v(vbat) v(vdd) i(vbatsrc) i(vddsrc)
+save v(rfout) v(vsetp) v(vsetn) v(txen) v(xdut.xcore.vctrl) v(vbat) v(vdd) i(vbatsrc) i(vddsrc)
 run
 let vset = v(vsetp) - v(vsetn)
 let supply = -(v(vbat) * i(vbatsrc) + v(vdd) * i(vddsrc))
-wrdata loop.dat v(rfout) vset v(txen) v(xdut.vctrl) supply
+wrdata loop.dat v(rfout) vset v(txen) v(xdut.xcore.vctrl) supply
 .endc
 .end

@@ -2,7 +2,6 @@ andpowerloop full-scale output with the set level above reach
 .include ../spice/andpowerloop.spice
 .include sources.spice
 .param vdd=1.8 vbat=3.6
-.model cal_sar_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal_sar"]
 
 * supplies and reference current
 vddsrc vdd 0 {vdd}
@@ -10,24 +9,25 @@ vbatsrc vbat 0 {vbat}
 iref vdd iref 10u
 
 * drive and load
-xrf rfinp rfinn rf_drive ratio=2.828 trf=211.2u
+xrf rfinp rfinn rf_drive ratio=2.828 trf=0.05u
 rload rfout 0 50
 
 * set level +13.5 dBm, above what the clamp allows
-vhalf half 0 pwl(0 0 211.4u 0 211.5u 0.75)
+vhalf half 0 pwl(0 0 0.15u 0 0.25u 0.75)
 xset vsetp vsetn vcm half set_level
 
-vclk clk 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
-ven en 0 pwl(0 0 1u 0 1.002u {vdd})
-vtxen txen 0 pwl(0 0 211.3u 0 211.302u {vdd})
-vtrimovr trimovr 0 0
-vtrimin trimin 0 0
+* the logic's levels after calibration, since full scale does not depend on the kept code
+vtxen txen 0 pwl(0 0 0.1u 0 0.102u {vdd})
+xlogic txen a_trim5 a_trim4 a_trim3 a_trim2 a_trim1 a_trim0 a_half a_rst a_park a_strobe a_fwd_en
++ held_logic vdd={vdd}
 
-xdut vbat vdd 0 rfinp rfinn rfout vsetp vsetn vcm iref en txen clk trimovr
-+ trimin trimin trimin trimin trimin trimin caldone trim5 trim4 trim3 trim2 trim1 trim0 andpowerloop
+xdut vbat vdd 0 rfinp rfinn rfout vsetp vsetn vcm iref a_trim5 a_trim4 a_trim3 a_trim2 a_trim1 a_trim0
++ a_half a_rst a_park a_strobe a_fwd_en cmp andpowerloop_core
 
 .options num_threads=1
-.tran 10n 212.6u 0 20n
+* at most 34.7 ps a step (32 points an RF period): power and drain voltage move by under 0.01 dB
+* and 15 mV to 64 points, but H3 still reads about 0.5 dB below the 64-point figure (tt, 4.2 V)
+.tran 10n 1.0u 0 34.7p
 .control
 set wr_singlescale
 set wr_vecnames

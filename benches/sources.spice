@@ -33,3 +33,21 @@ ahold0 d_k0 d_done null null d_q0 d_nq0 hold
 adrive [d_o5 d_o4 d_o3 d_o2 d_o1 d_q0 d_nq0] [o5 o4 o3 o2 o1 q0 nq0] hold_out
 .model hold_out dac_bridge out_low=0 out_high=1.8 t_rise=2n t_fall=2n
 .ends
+
+* the logic's outputs once calibration is done, as the core takes them (inverted): trim at the
+* reset code 100000, half-step off, integrator out of reset; park and fwd_en follow txen
+.subckt held_logic txen a_trim5 a_trim4 a_trim3 a_trim2 a_trim1 a_trim0 a_half a_rst a_park a_strobe
++ a_fwd_en vdd=1.8
+vhigh high 0 {vdd}
+vtrim5 a_trim5 0 0
+vtrim4 a_trim4 high 0
+vtrim3 a_trim3 high 0
+vtrim2 a_trim2 high 0
+vtrim1 a_trim1 high 0
+vtrim0 a_trim0 high 0
+vhalf a_half high 0
+vrst a_rst high 0
+vstrobe a_strobe high 0
+epark a_park 0 txen 0 1
+efwd a_fwd_en high txen 0 -1
+.ends

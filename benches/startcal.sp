@@ -38,9 +38,9 @@ xbiasb vbat 0 0 0 ictlb ibiasb off gpb gnb biasgen
 .control
 set wr_singlescale
 set wr_vecnames
-save v(en) v(caldone) v(txen) v(trimovr) v(vctrl) v(xcontrol.vdet) v(xcontrol.vrep) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(fwd_en)
+save v(en) v(caldone) v(txen) v(trimovr) v(vctrl) v(xcontrol.xfront.vdet) v(xcontrol.xfront.vrep) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(fwd_en)
 run
-let vdiff = v(xcontrol.vdet) - v(xcontrol.vrep)
+let vdiff = v(xcontrol.xfront.vdet) - v(xcontrol.xfront.vrep)
 wrdata startcal.dat v(en) v(caldone) v(txen) v(trimovr) v(vctrl) vdiff v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 .endc
 .end

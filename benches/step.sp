@@ -2,7 +2,6 @@ andpowerloop 3 dB set-level steps ending at +10 and at -10 dBm
 .include ../spice/andpowerloop.spice
 .include sources.spice
 .param vdd=1.8 vbat=3.6
-.model cal_sar_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal_sar"]
 
 * supplies and reference current
 vddsrc vdd 0 {vdd}
@@ -10,26 +9,27 @@ vbatsrc vbat 0 {vbat}
 iref vdd iref 10u
 
 * drive and load
-xrf rfinp rfinn rf_drive ratio=2.828 trf=211.2u
+xrf rfinp rfinn rf_drive ratio=2.828 trf=0.1u
 rload rfout 0 50
 
 * set level: +7 to +10 dBm, then -7 to -10 dBm, 10 ns edges
-vhalf half 0 pwl(0 0 211.4u 0 211.6u 0.353975 212.6u 0.353975 212.61u 0.5 213.5u 0.5 213.51u 0.070627
-+ 214.5u 0.070627 214.51u 0.05 215.4u 0.05)
+vhalf half 0 pwl(0 0 0.3u 0 0.5u 0.353975 1.1u 0.353975 1.11u 0.5 1.8u 0.5 1.81u 0.070627
++ 2.6u 0.070627 2.61u 0.05 3.3u 0.05)
 xset vsetp vsetn vcm half set_level
 
-* controls; the kept code is held through the override from CALDONE on
-vclk clk 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
-ven en 0 pwl(0 0 1u 0 1.002u {vdd})
-vtxen txen 0 pwl(0 0 211.3u 0 211.302u {vdd})
-vtrimovr trimovr 0 pwl(0 0 210.5u 0 210.502u {vdd})
-xhold caldone trim5 trim4 trim3 trim2 trim1 trim0 trimin5 trimin4 trimin3 trimin2 trimin1 trimin0 flipped0 trim_hold
+* the logic's levels after calibration; the trim is held at the reset code, whose offset without
+* mismatch (0.03 to 0.08 mV at the four corners) is below what a search leaves
+vtxen txen 0 pwl(0 0 0.2u 0 0.202u {vdd})
+xlogic txen a_trim5 a_trim4 a_trim3 a_trim2 a_trim1 a_trim0 a_half a_rst a_park a_strobe a_fwd_en
++ held_logic vdd={vdd}
 
-xdut vbat vdd 0 rfinp rfinn rfout vsetp vsetn vcm iref en txen clk trimovr
-+ trimin5 trimin4 trimin3 trimin2 trimin1 trimin0 caldone trim5 trim4 trim3 trim2 trim1 trim0 andpowerloop
+xdut vbat vdd 0 rfinp rfinn rfout vsetp vsetn vcm iref a_trim5 a_trim4 a_trim3 a_trim2 a_trim1 a_trim0
++ a_half a_rst a_park a_strobe a_fwd_en cmp andpowerloop_core
 
 .options num_threads=1
-.tran 10n 215.4u 0 20n
+* at most 69.4 ps a step (16 points an RF period): 32 points move the figures by under 0.01 us
+* and 0.01 dB, while the simulator's own step control (12 points) read 0.1 dB of overshoot
+.tran 10n 3.3u 0 69.4p
 .control
 set wr_singlescale
 set wr_vecnames

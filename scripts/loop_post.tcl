@@ -1,24 +1,12 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 set folder [expr {$argc ? [lindex $argv 0] : $env(SIGNOFF_DIR)}]
-set rows [measure::read_table [file join $folder loop.dat] 6]
-foreach {index name} {0 times 1 rfout 2 vset 3 txen 4 vctrl 5 supply} {
-    set $name [measure::column $rows $index]
-}
-
-# rf phase only
-set burst [measure::rise_time $times $txen 0.9]
-set first [lsearch -sorted -real -bisect $times [expr {$burst - 0.2e-6}]]
-foreach name {times rfout vset txen vctrl supply} {
-    set $name [lrange [set $name] $first end]
-}
-set series [measure::period_power $times $rfout 900e6]
-# the carrier couples into the set-level pins, so levels are read per period
-set vset [measure::period_smooth $times $vset 900e6]
+set record [measure::burst_record [file join $folder loop.dat] {rfout vset txen vctrl supply}]
+dict with record {}
 
 # level errors
 set levels {err_p10_db 10 err_0_db 0 err_m10_db -10 err_m15_db -15}
-set errors [measure::level_errors $series $times $vset $txen $levels 0.4e-6]
+set errors [measure::level_errors $series $times $vset $txen $levels 0.3e-6]
 foreach {name nominal} $levels {
     if {![dict exists $errors $name]} {
         error "loop: no held set level of $nominal dBm in the record"

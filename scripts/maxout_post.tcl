@@ -9,9 +9,9 @@ if {$columns < 3} {
     error "maxout: no drain-source column in the record"
 }
 
-# full power over the last half microsecond
+# full power over the last 0.2 us
 set end [lindex $times end]
-set periods 450
+set periods 180
 set from [expr {$end - $periods / 900e6}]
 set first [lsearch -sorted -real -bisect $times [expr {$from - 10e-9}]]
 set times [lrange $times $first end]

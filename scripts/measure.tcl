@@ -151,6 +151,35 @@ proc measure::period_smooth {times values frequency} {
     return $result
 }
 
+# a closed-loop record from 0.2 us before TXEN rises, with the per-period output power as series
+# and the set level averaged per RF period, because the carrier couples into the set-level pins
+proc measure::burst_record {path names {frequency 900e6}} {
+    foreach needed {rfout vset txen} {
+        if {$needed ni $names} {
+            error "measure: a burst record needs a $needed column"
+        }
+    }
+    set rows [read_table $path [expr {[llength $names] + 1}]]
+    set record [dict create times [column $rows 0]]
+    set index 1
+    foreach name $names {
+        dict set record $name [column $rows $index]
+        incr index
+    }
+
+    set burst [rise_time [dict get $record times] [dict get $record txen] 0.9]
+    set first [lsearch -sorted -real -bisect [dict get $record times] [expr {$burst - 0.2e-6}]]
+    dict for {name values} $record {
+        dict set record $name [lrange $values $first end]
+    }
+
+    set times [dict get $record times]
+    dict set record series [period_power $times [dict get $record rfout] $frequency]
+    dict set record vset [period_smooth $times [dict get $record vset] $frequency]
+    dict set record burst $burst
+    return $record
+}
+
 # mean power of the periods that lie wholly within the window
 proc measure::window_power {series from to} {
     set sum 0.0

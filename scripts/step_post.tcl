@@ -1,19 +1,8 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 set folder [expr {$argc ? [lindex $argv 0] : $env(SIGNOFF_DIR)}]
-set rows [measure::read_table [file join $folder step.dat] 4]
-foreach {index name} {0 times 1 rfout 2 vset 3 txen} {
-    set $name [measure::column $rows $index]
-}
-
-set burst [measure::rise_time $times $txen 0.9]
-set first [lsearch -sorted -real -bisect $times [expr {$burst - 0.2e-6}]]
-foreach name {times rfout vset txen} {
-    set $name [lrange [set $name] $first end]
-}
-set series [measure::period_power $times $rfout 900e6]
-# the carrier couples into the set-level pins, so levels are read per period
-set vset [measure::period_smooth $times $vset 900e6]
+set record [measure::burst_record [file join $folder step.dat] {rfout vset txen}]
+dict with record {}
 
 # each step between held set levels, named by where it ends
 set found {}

@@ -286,4 +286,75 @@ test phase-margin-negative {a negative overshoot share fails} -body {
     measure::phase_margin -0.1
 } -returnCodes error -match glob -result {*not negative*}
 
+# a burst record on disk: 0.1 V carrier, TXEN from 1 us, set level with 2 mV of carrier on it
+proc write_burst {path {columns {rfout vset txen}}} {
+    set pi [expr {acos(-1)}]
+    set handle [open $path w]
+    puts $handle "time $columns"
+    set step [expr {1.0 / 900e6 / 32}]
+    for {set i 0} {$i <= 2 * 900 * 32} {incr i} {
+        set t [expr {$i * $step}]
+        set row [list $t [expr {0.1 * sin(2 * $pi * 900e6 * $t)}] \
+            [expr {0.5 + 0.002 * cos(2 * $pi * 900e6 * $t)}] [expr {$t >= 1e-6 ? 1.8 : 0.0}]]
+        foreach extra [lrange $columns 3 end] {
+            lappend row 1.0
+        }
+        puts $handle $row
+    }
+    close $handle
+}
+
+test burst-record-trim {the record starts 0.2 us before TXEN rises} -setup {
+    set path [makeFile {} burst.dat]
+    write_burst $path
+} -body {
+    set record [measure::burst_record $path {rfout vset txen}]
+    list [format %.2f [expr {1e6 * [lindex [dict get $record times] 0]}]] \
+        [format %.2f [expr {1e6 * [dict get $record burst]}]] \
+        [expr {[llength [dict get $record times]] == [llength [dict get $record rfout]]}]
+} -cleanup {
+    removeFile burst.dat
+} -result {0.80 1.00 1}
+
+test burst-record-levels {per-period power and a set level cleared of the carrier} -setup {
+    set path [makeFile {} burst.dat]
+    write_burst $path
+} -body {
+    set record [measure::burst_record $path {rfout vset txen}]
+    set vset [dict get $record vset]
+    set spread [expr {[tcl::mathfunc::max {*}[lrange $vset 100 end-100]] - [tcl::mathfunc::min {*}[lrange $vset 100 end-100]]}]
+    list [format %.2f [measure::dbm [measure::window_power [dict get $record series] 1e-6 1.5e-6]]] \
+        [expr {$spread < 1e-5}]
+} -cleanup {
+    removeFile burst.dat
+} -result {-10.00 1}
+
+test burst-record-extra {extra columns come trimmed under their names} -setup {
+    set path [makeFile {} burst.dat]
+    write_burst $path {rfout vset txen vctrl}
+} -body {
+    set record [measure::burst_record $path {rfout vset txen vctrl}]
+    expr {[llength [dict get $record vctrl]] == [llength [dict get $record times]]}
+} -cleanup {
+    removeFile burst.dat
+} -result 1
+
+test burst-record-no-txen {a record without TXEN fails} -setup {
+    set path [makeFile {} burst.dat]
+    write_burst $path
+} -body {
+    measure::burst_record $path {rfout vset}
+} -cleanup {
+    removeFile burst.dat
+} -returnCodes error -match glob -result {*needs a txen column*}
+
+test burst-record-columns {a file with fewer columns than names fails} -setup {
+    set path [makeFile {} burst.dat]
+    write_burst $path
+} -body {
+    measure::burst_record $path {rfout vset txen vctrl}
+} -cleanup {
+    removeFile burst.dat
+} -returnCodes error -match glob -result {*columns*}
+
 cleanupTests

@@ -230,3 +230,21 @@ C {lab_pin.sym} 1480 1250 0 0 {name=l206 lab=on}
 C {lab_pin.sym} 1520 1280 0 1 {name=l207 lab=vss}
 C {lab_pin.sym} 1520 1250 0 1 {name=l208 lab=vss}
 T {clamp driver} 1540 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1500 0 0 {name=M33 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 1470 0 1 {name=l209 lab=vbat}
+C {lab_pin.sym} -20 1500 0 0 {name=l210 lab=vss}
+C {lab_pin.sym} 20 1530 0 1 {name=l211 lab=pu}
+C {lab_pin.sym} 20 1500 0 1 {name=l212 lab=vbat}
+T {weak pull of onb to vbat: the latch falls to off whenever fwd_en and enb are both low, as with vdd absent; 0.5 to 2 uA, drawn only while fwd_en is high} 40 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 1500 0 0 {name=M34 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 320 1470 0 1 {name=l213 lab=pu}
+C {lab_pin.sym} 280 1500 0 0 {name=l214 lab=vss}
+C {lab_pin.sym} 320 1530 0 1 {name=l215 lab=onb}
+C {lab_pin.sym} 320 1500 0 1 {name=l216 lab=vbat}
+T {in series with M33: one 0.42/20 alone takes 4 uA at ff -40 C 4.2 V, two still set off by vbat 1.3 to 1.5 V} 340 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1500 0 0 {name=M35 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 620 1470 0 1 {name=l217 lab=on}
+C {lab_pin.sym} 580 1500 0 0 {name=l218 lab=onb}
+C {lab_pin.sym} 620 1530 0 1 {name=l219 lab=vss}
+C {lab_pin.sym} 620 1500 0 1 {name=l220 lab=vss}
+T {pulls on to vss once onb rises, against the M30/M31 gates that lift on with vbat; no current in either state, 0.15 ns on the fwd_en rise} 640 1540 0 0 0.2 0.2 {}
