@@ -213,8 +213,8 @@ from the sign-off run named in the README unless a run is named here.
        were still to come.
      - major
      - .ci/run prints the CPU time of the whole run beside its wall time.
-       Not met yet: the whole run is estimated at about 600 CPU minutes
-       against 150 (README).
+       Not met: the loop bench alone takes about as much as the budget
+       (design note on CI over its CPU budget, README).
      - the CPU time printed by .ci/run (README)
    * - T4
      - Trim DAC weights made of one instance with m share one mismatch draw.
@@ -247,8 +247,8 @@ from the sign-off run named in the README unless a run is named here.
      - Cause: the error amplifier overshoots the park level by 150 mV for
        about 30 ns as it turns into a follower, while the distributor is
        still turning off. The driver gate clamps hold the gates at VSS
-       through most of it: 0.44 dB at tt and 0.12 dB at ss_hot, but 1.16 dB
-       at ff_cold, which is listed as pending.
+       through most of it: 0.43 dB at tt, 0.38 dB at ss_cold and 0.09 dB
+       at ss_hot, but 1.21 dB at ff_cold, which is listed as pending.
      - own row burst_edge_rise on the loop bench
    * - T9
      - Designing the loop for the unscaled spread puts the fastest crossover
@@ -264,9 +264,12 @@ from the sign-off run named in the README unless a run is named here.
      - The extracted core puts every unit finger, DAC unit and dummy into the
        closed-loop benches.
      - major
-     - Not met yet. startcal steps with a 100 ns ceiling between clock
-       edges, and every bench's minutes was raised for the dearer runs, but
-       the closed-loop benches still have to be shortened or split.
+     - The step and maxout benches run the core without the logic, from the
+       logic's levels after calibration, under fixed step ceilings of 16 and
+       32 points an RF period. The loop holds are shorter and the detector
+       bench ends at 0.32 us. Not met: each loop run still takes 40 to 50
+       CPU minutes, because it keeps the 1 MHz search and about 40 points
+       an RF period.
      - the CPU time printed by .ci/run and each bench's minutes
    * - T11
      - The biasgen follower closes a loop through the replica whose gate

@@ -33,34 +33,38 @@ A square-law MOS detector on the output is compared with a matched replica that 
 
 Corners are tt (3.6 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_cold (4.2 V, -40 C), with the high passive corners at ss and the low ones at ff. Rows with a mismatch set run 20 fixed-seed samples at tt. The full list of what is not met or not built is `signoff/pending`.
 
-No whole sign-off of this revision has completed yet. The clean-clone run of commit 47381af signed detcore off (`SIGNOFF PASS detcore`) and was still in the step benches of the whole circuit when this revision was written. Its loop posts stopped on the carrier ripple of the set-level pins (design note on the set-level ripple), so the loop figures below are that run's records read by this revision's measurement. The maxout figures are that run's too. The other figures come from the runs named in the source column, made with `signoff sim` on this revision's circuits. "Extracted" means that detcore is the extraction of its layout and every other block its schematic, as in the sign-off of the whole circuit.
+The figures below are from the clean-clone CI run of commit d7968ab (`bash .ci/run`, 71 min 42 s of wall time on 8 cores), unless the source column names another run. It ended with `SIGNOFF PASS detcore` and `SIGNOFF OPEN andpowerloop`, in which every failing item is on the pending list. "Extracted" means that detcore is the extraction of its layout and every other block its schematic, as in every bench of the whole circuit.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|---|
-| maximum output (dBm) | >= 10 | 13.76 | 12.47 | 12.19 | 13.95 | maxout, extracted, clean-clone run |
-| peak driver Vds at 4.2 V (V) | <= 5.0 | 3.97 | 3.91 | 3.80 | 4.19 | maxout at vbat = 4.2, extracted |
-| harmonics at full power, H2 and H3 (dBc, stretch) | <= -25 | -57, -24.9 | -62, -34 | -58, -29 | -55, -23.5 | maxout, extracted |
-| level error at +10, 0, -10 dBm (dB) | +-1.5 | 0.27, 0.17, 0.31 | -0.09, -0.05, 0.14 | -0.01, -0.01, 0.34 | 0.52, 0.45, 0.56 | loop, extracted |
-| level error at -15 dBm (dB, stretch) | +-2 | 0.78 | 0.73 | 1.27 | 0.80 | loop, extracted |
+| maximum output (dBm) | >= 10 | 13.73 | 12.46 | 12.18 | 13.95 | maxout, extracted |
+| peak driver Vds at 4.2 V (V) | <= 5.0 | 3.96 | 3.91 | 3.77 | 4.20 | maxout at vbat = 4.2, extracted |
+| harmonics at full power, H2 and H3 (dBc, stretch) | <= -25 | -62.6, -25.3 | -62.1, -32.9 | -64.9, -29.0 | -61.3, **-24.0** | maxout, extracted |
+| level error at +10, 0, -10 dBm (dB) | +-1.5 | 0.27, 0.17, 0.31 | -0.09, -0.04, 0.14 | -0.10, 0.09, 0.39 | 0.52, 0.45, 0.56 | loop, extracted |
+| level error at -15 dBm (dB, stretch) | +-2 | 0.73 | 0.66 | 1.17 | 0.80 | loop, extracted |
+| 3 dB step to +10 dBm, settling (us) and overshoot (dB) | <= 0.5, <= 1 | 0.12, 0.01 | 0.12, 0.02 | 0.22, 0.05 | 0.06, 0.03 | step, extracted |
+| 3 dB step to -10 dBm, settling (us) and overshoot (dB) | <= 0.5, <= 1 | 0.18, 0.01 | 0.21, 0.07 | 0.30, 0.14 | 0.07, 0.06 | step, extracted |
 | total power at +10 dBm (mW) | <= 70 | 46.4 | | | | loop, extracted |
 | output with TXEN low (dBm, own row) | <= -36 | -49.8 | -47.9 | -50.1 | -48.5 | loop, extracted |
-| output before the set-level ramp (dBm, own row) | <= -25 | -33.0 | -46.3 | -31.5 | -38.6 | loop, extracted |
-| rise after the TXEN falling edge (dB, own row) | <= 0.5 | 0.44 | 0.39 | 0.12 | **1.16** | loop, extracted |
+| output before the set-level ramp (dBm, own row) | <= -25 | -33.0 | -46.3 | -31.4 | -38.8 | loop, extracted |
+| rise after the TXEN falling edge (dB, own row) | <= 0.5 | 0.43 | 0.38 | 0.09 | **1.21** | loop, extracted |
+| driver gate peak at power-up (mV, own row) | <= 300 | 163 | 134 | 133 | 134 | startup, extracted |
 | output with fwd_en low (dBm, own row) | <= -45 | -49.7 | -48.1 | -49.8 | -48.7 | biasgen bench, schematic |
 | biasgen overshoot, worst of two currents (%, own row) | <= 20 | 11.2 | 9.5 | 14.1 | 14.4 | biasgen bench, schematic |
 | biasgen bandwidth, slower step (MHz, own row) | >= 21 | 32.9 | 33.0 | 26.1 | 43.6 | biasgen bench, schematic |
-| detector output at -10 dBm (mV) | >= 4 | 4.30 | 5.43 | 4.17 | 4.47 | signoff/detcore.toml, extracted |
-| trim step (mV) | 0.3 to 0.5 | 0.379 | 0.411 | 0.440 | 0.319 | trimdac, schematic |
-| error amplifier phase margin (deg) | >= 60 | 74.4 | 77.3 | 78.2 | 70.9 | erramp, schematic |
-| calibration time (us) | <= 250 | 207.5 | | | | startcal, extracted |
+| detector output at -10 dBm (mV) | >= 4 | 4.30 | 5.42 | 4.17 | 4.46 | detector, extracted |
+| trim step (mV) | 0.3 to 0.5 | 0.378 | 0.415 | 0.443 | 0.316 | trimdac, extracted |
+| error amplifier phase margin (deg) | >= 60 | 80.0 | 77.3 | 84.6 | 74.4 | erramp, schematic |
+| comparator offset, sigma of 20 (mV) | <= 5 | 3.59 | | | | comparator mismatch set, schematic |
+| calibration time (us) | <= 250 | 207.5 | 207.5 | 207.5 | 207.5 | startcal, extracted |
 | loop offset after calibration, worst of 20 (mV) | <= 0.5 | 0.169 | | | | startcal mismatch set, extracted |
 | loop offset before trim, sigma of 20 (mV, own row) | <= 2.2 | 1.44 | | | | startcal mismatch set, extracted |
-| start-up bias ratio (own row) | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | 1.000 | startup, detcore schematic |
-| start-up bias settling (us, own row) | <= 16 | 2.24 | 2.31 | 2.16 | 2.33 | startup, detcore schematic |
+| start-up bias ratio (own row) | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | 1.000 | startup, extracted |
+| start-up bias settling (us, own row) | <= 16 | 2.26 | 2.44 | 2.19 | 2.36 | startup, extracted |
 
-The step rows have no figure of this revision at the corners yet. The loop's small-step runs (`make loopgain`, extracted) give the crossover and phase margin that they depend on. At ss_hot, the slowest corner, the crossover is 0.87 MHz at -10 dBm and 1.02 MHz at +10 dBm, with 70 degrees of equivalent phase margin at both. At ff_cold, the fastest, it is 2.75 and 3.33 MHz, with 73 and 70 degrees. tt was run only with the earlier 17 kohm lowest range (1.19 and 1.45 MHz). The offset before trim on the detcore schematic reads 2.20 mV with the same seeds, because the schematic and the extraction draw their mismatch in a different order.
+The step and maxout benches run the core of the circuit without the logic, with the logic's levels after calibration held by the bench and the trim at its reset code (design note on CI over its CPU budget). The loop and startcal benches run the logic through d_cosim. H3 in maxout is read at 32 points an RF period, where it reads about 0.5 dB below the 64-point figure at tt and 4.2 V, so the stretch row at tt (-25.3 dBc) is within that error of its limit. The loop's small-step runs (`make loopgain`, extracted, on the earlier bench) give a crossover of 0.87 MHz at -10 dBm at ss_hot and 3.33 MHz with 70 degrees of equivalent phase margin at +10 dBm at ff_cold.
 
-CPU time is not within its budget. The extracted detcore and the reworked forward path made each closed-loop run several times dearer than the first cut: on a loaded machine a loop run took 29 CPU-minutes with detcore as a schematic, and a maxout run about 24 CPU-minutes on the extraction. A whole run is estimated at about 600 CPU-minutes, against 150, and about 100 minutes of wall time on 8 cores. The closed-loop benches must be shortened before CI can land on a 2-core machine.
+CPU time is not within its budget of 150 minutes. The summed run time of the benches in the run above was 488 minutes on an 8-core machine that carried about 10 runs at once, of which the four loop runs took 254, the step runs 74, the maxout runs 69 and the startcal runs 61. The CPU time line of .ci/run read zero in that run, because `times` ran in a pipeline's subshell, and is now taken in the script's own shell.
 
 ## Crossed corners
 
@@ -85,7 +89,7 @@ The block benches also ran once at the crossings that the specification's ranges
 | comparator offset, one sample (mV) | | 2.89 | 2.88 | -3.11 | 3.87 | 2.89 | 2.88 | -3.11 | 3.87 |
 | start-up bias ratio | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
 | start-up bias settling (us) | <= 16 | 2.31 | 2.16 | 2.33 | 2.19 | 2.37 | 2.24 | 2.27 | 2.11 |
-| driver gate peak at power-up (mV) | | **1018** | 347 | 252 | 285 | 230 | 258 | 351 | 363 |
+| driver gate peak at power-up (mV, own row) | <= 300 | 126 | 149 | 118 | 144 | 116 | 137 | 130 | 152 |
 | biasgen overshoot (%) | <= 20 | 14.0 | 14.1 | 10.7 | 11.0 | 9.0 | 9.1 | 16.7 | 16.7 |
 | biasgen bandwidth (MHz) | >= 21 | 35.4 | 24.9 | 44.9 | 31.3 | 45.2 | 31.7 | 35.4 | 24.8 |
 | output with fwd_en low (dBm) | <= -45 | -50.1 | -52.3 | -48.4 | -49.8 | -48.7 | -50.6 | -49.8 | -51.3 |
@@ -93,7 +97,7 @@ The block benches also ran once at the crossings that the specification's ranges
 | peak driver Vds (V) | <= 5.0 | 3.79 | 3.59 | 3.44 | 3.23 | 3.52 | 3.29 | 3.65 | 3.45 |
 | H3 at full power (dBc, stretch) | <= -25 | -28.9 | -30.7 | **-23.1** | -25.1 | **-24.4** | -27.3 | -28.1 | -29.5 |
 
-Three cases failed and are listed in `signoff/pending`. The detector output falls to 3.58 mV at 85 C with the low resistor corner, where the low load resistor and the mobility at 85 C add up. With VBAT up before VDD, the distributor's level shifter can settle with the forward path enabled, and at ss_cold_4v2 the driver gates reached 1.02 V for about 50 ns when VDD came up. H3 misses the stretch limit at -40 C with low passives. The comparator's single-sample offset and the start-up gate peak have no row. Peak Vds at the 3.0 V crossings is at 3.0 V, the others at 4.2 V. `make crossed` took about 130 CPU-minutes on a loaded machine, most of it in the eight maxout runs.
+Two cases failed and are listed in `signoff/pending`. The detector output falls to 3.58 mV at 85 C with the low resistor corner, where the low load resistor and the mobility at 85 C add up. H3 misses the stretch limit at -40 C with low passives. A third failure is mended: with VBAT up before VDD the distributor's level shifter settled with the forward path enabled, and at ss_cold_4v2 the driver gates reached 0.91 V for about 40 ns when VDD came up. The level shifter now falls to off whenever neither of its inputs is driven (design note on the power-up order), and the own row startup_driver_gate holds the gate peak at every corner; the gate peaks above are from the startup bench of `make crossed` after that change, with detcore extracted. The comparator's single-sample offset has no row. Peak Vds at the 3.0 V crossings is at 3.0 V, the others at 4.2 V. `make crossed` took about 130 CPU-minutes on a loaded machine, most of it in the eight maxout runs.
 
 ## Ports
 

@@ -11,4 +11,6 @@ Attempt 2 reshaped the benches where the figures allowed it:
 - The loop bench keeps the search at 1 MHz, so it cannot take a fixed ceiling, and its own step control holds about 40 points an RF period. Its holds were shortened to 0.7, 0.7, 0.8 and 0.9 us with 0.3 us windows, from 1.0, 0.9, 0.9 and 0.9 us with 0.4 us windows.
 - The detector bench ends at 0.32 us instead of 0.5 us, and reads -10 dBm from 0.12 us, when the filter has settled to within 5 uV.
 
-The measured total is in the README. The loop bench alone takes about a third of it and cannot shrink much further without a coarser step, which moves its level errors through the detector's per-cycle charge error (design note on the detector RF gate bias).
+The clean-clone run of this revision took 71 minutes of wall time on 8 cores, and its bench runs summed 488 minutes with about 10 runs sharing the machine: 254 in the four loop runs, 74 in step, 69 in eight maxout runs, 61 in 24 startcal runs and 20 in eight detector runs. A loop run alone took 44 CPU-minutes at tt beside five other runs. The loop bench cannot shrink much further without a coarser step, which moves its level errors through the detector's per-cycle charge error (design note on the detector RF gate bias), so the budget stays unmet after this attempt.
+
+The CPU time line of .ci/run read zero in that run. `times` ran as the first stage of a pipeline, in a subshell that has no children of its own. It now writes to a file from the script's own shell.
