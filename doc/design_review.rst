@@ -246,9 +246,10 @@ from the sign-off run named in the README unless a run is named here.
      - major
      - Cause: the error amplifier overshoots the park level by 150 mV for
        about 30 ns as it turns into a follower, while the distributor is
-       still turning off. The driver gate clamps hold the gates at VSS
-       through most of it: 0.43 dB at tt, 0.38 dB at ss_cold and 0.09 dB
-       at ss_hot, but 1.21 dB at ff_cold, which is listed as pending.
+       still turning off, and gate clamps that close within one carrier
+       period kick the combiner's tank. A gate-to-gate shunt closes over
+       about 10 ns before the clamps to VSS: 0.00 to 0.02 dB at the four
+       corners.
      - own row burst_edge_rise on the loop bench
    * - T9
      - Designing the loop for the unscaled spread puts the fastest crossover

@@ -47,13 +47,13 @@ C {lab_pin.sym} 1520 0 0 1 {name=l20 lab=vss}
 T {matches M3} 1540 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 250 0 0 {name=M5 L=0.5 W=56 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 220 0 1 {name=l21 lab=gp}
-C {lab_pin.sym} -20 250 0 0 {name=l22 lab=off}
+C {lab_pin.sym} -20 250 0 0 {name=l22 lab=clamp_gate}
 C {lab_pin.sym} 20 280 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 20 250 0 1 {name=l24 lab=vss}
 T {gate clamp while fwd_en is low} 40 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 250 0 0 {name=M6 L=0.5 W=56 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 320 220 0 1 {name=l25 lab=gn}
-C {lab_pin.sym} 280 250 0 0 {name=l26 lab=off}
+C {lab_pin.sym} 280 250 0 0 {name=l26 lab=clamp_gate}
 C {lab_pin.sym} 320 280 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 320 250 0 1 {name=l28 lab=vss}
 T {matches M5} 340 290 0 0 0.2 0.2 {}
@@ -91,3 +91,43 @@ C {capa.sym} 900 500 0 0 {name=Cwire_gn value=20f m=1}
 C {lab_pin.sym} 900 470 0 1 {name=l45 lab=gn}
 C {lab_pin.sym} 900 530 0 1 {name=l46 lab=vss}
 T {estimated wire load} 940 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 750 0 0 {name=M10 L=0.5 W=56 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 720 0 1 {name=l48 lab=gp}
+C {lab_pin.sym} -20 750 0 0 {name=l49 lab=shunt_gate}
+C {lab_pin.sym} 20 780 0 1 {name=l50 lab=gn}
+C {lab_pin.sym} 20 750 0 1 {name=l51 lab=vss}
+T {gate-to-gate shunt. It conducts alike in both directions, so unlike a half-on clamp to vss it does not pump the gates up on the carrier} 40 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 750 0 0 {name=R3 W=0.35 L=130 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 300 720 0 1 {name=l52 lab=off}
+C {lab_pin.sym} 300 780 0 1 {name=l53 lab=shunt_gate}
+C {lab_pin.sym} 280 750 0 0 {name=l54 lab=vss}
+T {the shunt closes over about 10 ns, so the drive fades over several carrier periods. Clamps that close within one period cut the drive mid-cycle and kick the tank} 340 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 600 750 0 0 {name=R4 W=0.35 L=130 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 720 0 1 {name=l55 lab=shunt_gate}
+C {lab_pin.sym} 600 780 0 1 {name=l56 lab=clamp_gate}
+C {lab_pin.sym} 580 750 0 0 {name=l57 lab=vss}
+T {clamps to vss close after the shunt} 640 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1000 0 0 {name=M7 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 970 0 1 {name=l58 lab=vbat}
+C {lab_pin.sym} -20 1000 0 0 {name=l59 lab=off}
+C {lab_pin.sym} 20 1030 0 1 {name=l60 lab=offb}
+C {lab_pin.sym} 20 1000 0 1 {name=l61 lab=vbat}
+T {off inverted} 40 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 1000 0 0 {name=M8 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 320 970 0 1 {name=l62 lab=offb}
+C {lab_pin.sym} 280 1000 0 0 {name=l63 lab=off}
+C {lab_pin.sym} 320 1030 0 1 {name=l64 lab=vss}
+C {lab_pin.sym} 320 1000 0 1 {name=l65 lab=vss}
+T {matches M7} 340 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1000 0 0 {name=M9 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 620 970 0 1 {name=l66 lab=shunt_gate}
+C {lab_pin.sym} 580 1000 0 0 {name=l67 lab=offb}
+C {lab_pin.sym} 620 1030 0 1 {name=l68 lab=vss}
+C {lab_pin.sym} 620 1000 0 1 {name=l69 lab=vss}
+T {fast release when fwd_en rises} 640 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 1000 0 0 {name=M11 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 920 970 0 1 {name=l70 lab=clamp_gate}
+C {lab_pin.sym} 880 1000 0 0 {name=l71 lab=offb}
+C {lab_pin.sym} 920 1030 0 1 {name=l72 lab=vss}
+C {lab_pin.sym} 920 1000 0 1 {name=l73 lab=vss}
+T {matches M9} 940 1040 0 0 0.2 0.2 {}

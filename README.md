@@ -33,25 +33,25 @@ A square-law MOS detector on the output is compared with a matched replica that 
 
 Corners are tt (3.6 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_cold (4.2 V, -40 C), with the high passive corners at ss and the low ones at ff. Rows with a mismatch set run 20 fixed-seed samples at tt. The full list of what is not met or not built is `signoff/pending`.
 
-The figures below are from the clean-clone CI run of commit d7968ab (`bash .ci/run`, 71 min 42 s of wall time on 8 cores), unless the source column names another run. It ended with `SIGNOFF PASS detcore` and `SIGNOFF OPEN andpowerloop`, in which every failing item is on the pending list. "Extracted" means that detcore is the extraction of its layout and every other block its schematic, as in every bench of the whole circuit.
+The clean-clone CI run of commit d7968ab (`bash .ci/run`, 71 min 42 s of wall time on 8 cores) ended with `SIGNOFF PASS detcore` and `SIGNOFF OPEN andpowerloop`, in which every failing item was on the pending list. The driver's gate shunt (design note on the burst edge) came after that run, so the rows of the benches that contain the drivers were rerun on the final revision at the four corners with `signoff sim`: maxout, step, biasgen and startup in one run, and loop in four single-corner runs. Those rows give the reruns' figures, and the detector, trimdac, erramp, comparator and startcal rows give the CI run's. "Extracted" means that detcore is the extraction of its layout and every other block its schematic, as in every bench of the whole circuit.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|---|
-| maximum output (dBm) | >= 10 | 13.73 | 12.46 | 12.18 | 13.95 | maxout, extracted |
+| maximum output (dBm) | >= 10 | 13.71 | 12.39 | 12.12 | 13.95 | maxout, extracted |
 | peak driver Vds at 4.2 V (V) | <= 5.0 | 3.96 | 3.91 | 3.77 | 4.20 | maxout at vbat = 4.2, extracted |
-| harmonics at full power, H2 and H3 (dBc, stretch) | <= -25 | -62.6, -25.3 | -62.1, -32.9 | -64.9, -29.0 | -61.3, **-24.0** | maxout, extracted |
-| level error at +10, 0, -10 dBm (dB) | +-1.5 | 0.27, 0.17, 0.31 | -0.09, -0.04, 0.14 | -0.10, 0.09, 0.39 | 0.52, 0.45, 0.56 | loop, extracted |
-| level error at -15 dBm (dB, stretch) | +-2 | 0.73 | 0.66 | 1.17 | 0.80 | loop, extracted |
-| 3 dB step to +10 dBm, settling (us) and overshoot (dB) | <= 0.5, <= 1 | 0.12, 0.01 | 0.12, 0.02 | 0.22, 0.05 | 0.06, 0.03 | step, extracted |
-| 3 dB step to -10 dBm, settling (us) and overshoot (dB) | <= 0.5, <= 1 | 0.18, 0.01 | 0.21, 0.07 | 0.30, 0.14 | 0.07, 0.06 | step, extracted |
-| total power at +10 dBm (mW) | <= 70 | 46.4 | | | | loop, extracted |
-| output with TXEN low (dBm, own row) | <= -36 | -49.8 | -47.9 | -50.1 | -48.5 | loop, extracted |
-| output before the set-level ramp (dBm, own row) | <= -25 | -33.0 | -46.3 | -31.4 | -38.8 | loop, extracted |
-| rise after the TXEN falling edge (dB, own row) | <= 0.5 | 0.43 | 0.38 | 0.09 | **1.21** | loop, extracted |
-| driver gate peak at power-up (mV, own row) | <= 300 | 163 | 134 | 133 | 134 | startup, extracted |
-| output with fwd_en low (dBm, own row) | <= -45 | -49.7 | -48.1 | -49.8 | -48.7 | biasgen bench, schematic |
-| biasgen overshoot, worst of two currents (%, own row) | <= 20 | 11.2 | 9.5 | 14.1 | 14.4 | biasgen bench, schematic |
-| biasgen bandwidth, slower step (MHz, own row) | >= 21 | 32.9 | 33.0 | 26.1 | 43.6 | biasgen bench, schematic |
+| harmonics at full power, H2 and H3 (dBc, stretch) | <= -25 | -58.3, -25.4 | -55.6, -33.2 | -58.1, -29.1 | -58.4, **-23.9** | maxout, extracted |
+| level error at +10, 0, -10 dBm (dB) | +-1.5 | 0.27, 0.18, 0.31 | -0.08, -0.04, 0.15 | -0.10, 0.10, 0.41 | 0.52, 0.47, 0.57 | loop, extracted |
+| level error at -15 dBm (dB, stretch) | +-2 | 0.74 | 0.67 | 1.19 | 0.80 | loop, extracted |
+| 3 dB step to +10 dBm, settling (us) and overshoot (dB) | <= 0.5, <= 1 | 0.12, 0.01 | 0.13, 0.02 | 0.23, 0.05 | 0.06, 0.03 | step, extracted |
+| 3 dB step to -10 dBm, settling (us) and overshoot (dB) | <= 0.5, <= 1 | 0.18, 0.02 | 0.22, 0.07 | 0.31, 0.15 | 0.08, 0.05 | step, extracted |
+| total power at +10 dBm (mW) | <= 70 | 46.5 | | | | loop, extracted |
+| output with TXEN low (dBm, own row) | <= -36 | -58.5 | -56.8 | -58.7 | -57.5 | loop, extracted |
+| output before the set-level ramp (dBm, own row) | <= -25 | -34.1 | -47.1 | -32.2 | -40.0 | loop, extracted |
+| rise after the TXEN falling edge (dB, own row) | <= 0.5 | 0.00 | 0.02 | 0.00 | 0.00 | loop, extracted |
+| driver gate peak at power-up (mV, own row) | <= 300 | 169 | 164 | 159 | 180 | startup, extracted |
+| output with fwd_en low (dBm, own row) | <= -45 | -58.1 | -56.7 | -57.8 | -57.6 | biasgen bench, schematic |
+| biasgen overshoot, worst of two currents (%, own row) | <= 20 | 13.1 | 17.7 | 17.1 | 11.6 | biasgen bench, schematic |
+| biasgen bandwidth, slower step (MHz, own row) | >= 21 | 44.6 | 51.9 | 34.9 | 52.7 | biasgen bench, schematic |
 | detector output at -10 dBm (mV) | >= 4 | 4.30 | 5.42 | 4.17 | 4.46 | detector, extracted |
 | trim step (mV) | 0.3 to 0.5 | 0.378 | 0.415 | 0.443 | 0.316 | trimdac, extracted |
 | error amplifier phase margin (deg) | >= 60 | 80.0 | 77.3 | 84.6 | 74.4 | erramp, schematic |
