@@ -28,9 +28,15 @@ vtrimin trimin 0 0
 xdut vbat vdd 0 rfinp rfinn rfout vsetp vsetn vcm iref en txen clk trimovr
 + trimin trimin trimin trimin trimin trimin caldone trim5 trim4 trim3 trim2 trim1 trim0 andpowerloop
 
-.options num_threads=1
+* KLU for the extracted core: 28 to 39% less time than Sparse (runs at tt), figures within the solvers' noise
+.options num_threads=1 klu
 .tran 10n 215.4u 0 20n
 .control
+* the co-simulated logic makes ngspice cut the truncation tolerance trtol from 7 to 1 for the whole
+* circuit, about 40 points an RF period. At 5 (12 to 15 points) the level errors stay within 0.04 dB
+* and the other figures within a tenth of their margins at tt, ss_hot and ff_cold, and the run at tt
+* takes half the time; at 7 err_m10_db moved by 0.26 dB at ff_cold
+set xtrtol=5
 set wr_singlescale
 set wr_vecnames
 save v(rfout) v(vsetp) v(vsetn) v(txen) v(xdut.xcore.vctrl) v(vbat) v(vdd) i(vbatsrc) i(vddsrc)

@@ -32,10 +32,14 @@ xdist vbat vdd 0 vctrl 0 iref ibdet ibamp vth ictla ictlb ibiasa ibiasb off dist
 xbiasa vbat 0 0 0 ictla ibiasa off gpa gna biasgen
 xbiasb vbat 0 0 0 ictlb ibiasb off gpb gnb biasgen
 
-.options num_threads=1
+* KLU for the extracted core: 28 to 39% less time than Sparse (runs at tt), figures within the solvers' noise
+.options num_threads=1 klu
 * the clock edges set the step, and a 100 ns ceiling moved no figure by 1 uV against 20 ns
 .tran 10n 222u 0 100n
 .control
+* the co-simulated logic makes ngspice cut the truncation tolerance trtol from 7 to 1 for the whole
+* circuit; back at 7 no figure moved by 1 uV, and with KLU the run took 39% less time (run at tt)
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(en) v(caldone) v(txen) v(trimovr) v(vctrl) v(xcontrol.xfront.vdet) v(xcontrol.xfront.vrep) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(fwd_en)

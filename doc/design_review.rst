@@ -136,10 +136,12 @@ Second review
        4.2 V can exceed the stress limit while ss_hot just reaches +10 dBm.
      - major
      - No set-level clamp is built. With the RF-driven replica (T1) full
-       scale runs from +12.2 dBm at ss_hot to +14.0 dBm at ff_cold, and the
-       peak drain-source voltage at 4.2 V is 3.80 to 4.19 V over the four
+       scale runs from +12.1 dBm at ss_hot to +14.9 dBm at ff_cold, and the
+       peak drain-source voltage at 4.2 V is 4.00 to 4.49 V over the four
        corners, within the 4.7 V budget, so a clamp would guard nothing that
-       the stress row needs.
+       the stress row needs. These figures are from the maxout bench with
+       the integrator at its rail; the earlier bench read full scale low
+       (design note on the full-scale reading).
      - maxout vds_peak_v at every corner with 4.2 V (maxout runs on the
        extracted detcore, README)
    * - S4

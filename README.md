@@ -93,11 +93,11 @@ The block benches also ran once at the crossings that the specification's ranges
 | biasgen overshoot (%) | <= 20 | 14.0 | 14.1 | 10.7 | 11.0 | 9.0 | 9.1 | 16.7 | 16.7 |
 | biasgen bandwidth (MHz) | >= 21 | 35.4 | 24.9 | 44.9 | 31.3 | 45.2 | 31.7 | 35.4 | 24.8 |
 | output with fwd_en low (dBm) | <= -45 | -50.1 | -52.3 | -48.4 | -49.8 | -48.7 | -50.6 | -49.8 | -51.3 |
-| maximum output (dBm) | >= 10 | 13.13 | 12.43 | 12.18 | 11.55 | 12.02 | 11.31 | 13.09 | 12.47 |
-| peak driver Vds (V) | <= 5.0 | 3.79 | 3.59 | 3.44 | 3.23 | 3.52 | 3.29 | 3.65 | 3.45 |
-| H3 at full power (dBc, stretch) | <= -25 | -28.9 | -30.7 | **-23.1** | -25.1 | **-24.4** | -27.3 | -28.1 | -29.5 |
+| maximum output (dBm) | >= 10 | 14.87 | 14.43 | 12.64 | 12.40 | 12.58 | 12.27 | 14.81 | 14.44 |
+| peak driver Vds (V) | <= 5.0 | 4.24 | 4.00 | 3.62 | 3.46 | 3.72 | 3.54 | 4.09 | 3.88 |
+| H3 at full power (dBc, stretch) | <= -25 | -26.8 | -27.5 | **-23.8** | **-23.3** | -25.1 | **-24.2** | -25.9 | -26.9 |
 
-Two cases failed and are listed in `signoff/pending`. The detector output falls to 3.58 mV at 85 C with the low resistor corner, where the low load resistor and the mobility at 85 C add up. H3 misses the stretch limit at -40 C with low passives. A third failure is mended: with VBAT up before VDD the distributor's level shifter settled with the forward path enabled, and at ss_cold_4v2 the driver gates reached 0.91 V for about 40 ns when VDD came up. The level shifter now falls to off whenever neither of its inputs is driven (design note on the power-up order), and the own row startup_driver_gate holds the gate peak at every corner; the gate peaks above are from the startup bench of `make crossed` after that change, with detcore extracted. The comparator's single-sample offset has no row. Peak Vds at the 3.0 V crossings is at 3.0 V, the others at 4.2 V. `make crossed` took about 130 CPU-minutes on a loaded machine, most of it in the eight maxout runs.
+Two cases failed and are listed in `signoff/pending`. The detector output falls to 3.58 mV at 85 C with the low resistor corner, where the low load resistor and the mobility at 85 C add up. H3 misses the stretch limit at both fast crossings at 3.0 V and at ss with low passives at 85 C. The rows of maximum output, peak Vds and H3 are from a rerun of maxout at the crossings on this revision, with the integrator at its rail (design note on the full-scale reading); the earlier bench had read full scale low, most at 4.2 V. A third failure is mended: with VBAT up before VDD the distributor's level shifter settled with the forward path enabled, and at ss_cold_4v2 the driver gates reached 0.91 V for about 40 ns when VDD came up. The level shifter now falls to off whenever neither of its inputs is driven (design note on the power-up order), and the own row startup_driver_gate holds the gate peak at every corner; the gate peaks above are from the startup bench of `make crossed` after that change, with detcore extracted. The comparator's single-sample offset has no row. Peak Vds at the 3.0 V crossings is at 3.0 V, the others at 4.2 V. `make crossed` took about 130 CPU-minutes on a loaded machine with the earlier maxout bench, most of it in the eight maxout runs; the eight runs of the present bench took about 25 CPU-minutes.
 
 ## Ports
 

@@ -14,3 +14,13 @@ Attempt 2 reshaped the benches where the figures allowed it:
 The clean-clone run of this revision took 71 minutes of wall time on 8 cores, and its bench runs summed 488 minutes with about 10 runs sharing the machine: 254 in the four loop runs, 74 in step, 69 in eight maxout runs, 61 in 24 startcal runs and 20 in eight detector runs. A loop run alone took 44 CPU-minutes at tt beside five other runs. The loop bench cannot shrink much further without a coarser step, which moves its level errors through the detector's per-cycle charge error (design note on the detector RF gate bias), so the budget stays unmet after this attempt.
 
 The CPU time line of .ci/run read zero in that run. `times` ran as the first stage of a pipeline, in a subshell that has no children of its own. It now writes to a file from the script's own shell.
+
+Attempt 3 timed every bench at tt on an idle machine and found where the time goes:
+
+- The loop and startcal benches co-simulate the logic, and ngspice then cuts its truncation tolerance trtol from 7 to 1 for the whole circuit ("Reducing trtol to 1 for xspice 'A' devices" in the log). That, and not the detector, is why the loop bench held about 40 points an RF period: its level errors at tt moved by at most 0.025 dB from trtol 1 to 5. The decks now set `xtrtol`: 5 in loop (12 to 15 points an RF period; the level errors stay within 0.04 dB of trtol 1 at tt, ss_hot and ff_cold), 7 in startcal (no figure moved by 1 uV). At 7 the loop's err_m10_db moved by 0.26 dB at ff_cold, so the loop stays at 5.
+- ngspice here defaults to the Sparse solver. With KLU, the benches that hold the extracted core take 28 to 39% less time with the same figures: step 463 s against 764 s, detector 93 s against 130 s, loop 1676 s against 2683 s at trtol 1.
+- The maxout bench had read full scale low (design note on the full-scale reading). Starting at full scale, it reads a settled output 0.1 us after RF starts and now ends at 0.5 us instead of 1.0 us.
+- The step bench keeps its fixed 16 points an RF period: under the simulator's own step control at trtol 5 and at 3 it had not finished in the time the fixed ceiling takes.
+- The detector bench keeps 128 points an RF period: at 64 its output at -10 dBm moved by 0.056 mV, a third of its margin at ss_hot. Step and loop holds keep their lengths: at ss_hot the output is still settling at the end of each hold, and shorter holds moved the settling times and level errors by more than a tenth of their margins.
+
+Single runs at tt after these changes under `signoff sim`, on an 8-core machine with four to eight runs at once: the loop, step, startcal and detector runs took 1688 CPU-seconds together (the loop about 1060 of them), and maxout about 180 s a run. Over the whole run that comes to about 180 CPU-minutes: four loop runs near 70, four step runs 31, eight maxout runs 24, 24 startcal runs 27, eight detector runs 12, and the rest under 15. The CPU time of the whole run is in the README, from the clean-clone run of this revision.
