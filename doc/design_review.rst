@@ -215,8 +215,9 @@ from the sign-off run named in the README unless a run is named here.
        were still to come.
      - major
      - .ci/run prints the CPU time of the whole run beside its wall time.
-       Not met: the loop bench alone takes about as much as the budget
-       (design note on CI over its CPU budget, README).
+       Not met after three attempts: the clean-clone run of 611a9b4 printed
+       193 CPU-minutes against 150 (design note on CI over its CPU budget,
+       README).
      - the CPU time printed by .ci/run (README)
    * - T4
      - Trim DAC weights made of one instance with m share one mismatch draw.
@@ -269,10 +270,12 @@ from the sign-off run named in the README unless a run is named here.
      - major
      - The step and maxout benches run the core without the logic, from the
        logic's levels after calibration, under fixed step ceilings of 16 and
-       32 points an RF period. The loop holds are shorter and the detector
-       bench ends at 0.32 us. Not met: each loop run still takes 40 to 50
-       CPU minutes, because it keeps the 1 MHz search and about 40 points
-       an RF period.
+       32 points an RF period, and maxout starts at full scale. The loop and
+       startcal benches restore the truncation tolerance that the
+       co-simulated logic had cut, the benches with the extracted core use
+       KLU, the loop holds are shorter and the detector bench ends at
+       0.32 us. A loop run now takes 20 to 24 minutes in CI. Not met: the
+       whole run stays above 150 CPU-minutes.
      - the CPU time printed by .ci/run and each bench's minutes
    * - T11
      - The biasgen follower closes a loop through the replica whose gate

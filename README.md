@@ -33,38 +33,38 @@ A square-law MOS detector on the output is compared with a matched replica that 
 
 Corners are tt (3.6 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_cold (4.2 V, -40 C), with the high passive corners at ss and the low ones at ff. Rows with a mismatch set run 20 fixed-seed samples at tt. The full list of what is not met or not built is `signoff/pending`.
 
-The clean-clone CI run of commit d7968ab (`bash .ci/run`, 71 min 42 s of wall time on 8 cores) ended with `SIGNOFF PASS detcore` and `SIGNOFF OPEN andpowerloop`, in which every failing item was on the pending list. The driver's gate shunt (design note on the burst edge) came after that run, so the rows of the benches that contain the drivers were rerun on the final revision at the four corners with `signoff sim`: maxout, step, biasgen and startup in one run, and loop in four single-corner runs. Those rows give the reruns' figures, and the detector, trimdac, erramp, comparator and startcal rows give the CI run's. "Extracted" means that detcore is the extraction of its layout and every other block its schematic, as in every bench of the whole circuit.
+The clean-clone CI run of commit 611a9b4 (`bash .ci/run`, 31 min 9 s of wall time on 8 cores) ended with `SIGNOFF PASS detcore` and `SIGNOFF OPEN andpowerloop`, in which every failing item was on the pending list. Every figure below is from that run. "Extracted" means that detcore is the extraction of its layout and every other block its schematic, as in every bench of the whole circuit.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|---|
-| maximum output (dBm) | >= 10 | 13.71 | 12.39 | 12.12 | 13.95 | maxout, extracted |
-| peak driver Vds at 4.2 V (V) | <= 5.0 | 3.96 | 3.91 | 3.77 | 4.20 | maxout at vbat = 4.2, extracted |
-| harmonics at full power, H2 and H3 (dBc, stretch) | <= -25 | -58.3, -25.4 | -55.6, -33.2 | -58.1, -29.1 | -58.4, **-23.9** | maxout, extracted |
-| level error at +10, 0, -10 dBm (dB) | +-1.5 | 0.27, 0.18, 0.31 | -0.08, -0.04, 0.15 | -0.10, 0.10, 0.41 | 0.52, 0.47, 0.57 | loop, extracted |
-| level error at -15 dBm (dB, stretch) | +-2 | 0.74 | 0.67 | 1.19 | 0.80 | loop, extracted |
-| 3 dB step to +10 dBm, settling (us) and overshoot (dB) | <= 0.5, <= 1 | 0.12, 0.01 | 0.13, 0.02 | 0.23, 0.05 | 0.06, 0.03 | step, extracted |
-| 3 dB step to -10 dBm, settling (us) and overshoot (dB) | <= 0.5, <= 1 | 0.18, 0.02 | 0.22, 0.07 | 0.31, 0.15 | 0.08, 0.05 | step, extracted |
-| total power at +10 dBm (mW) | <= 70 | 46.5 | | | | loop, extracted |
-| output with TXEN low (dBm, own row) | <= -36 | -58.5 | -56.8 | -58.7 | -57.5 | loop, extracted |
-| output before the set-level ramp (dBm, own row) | <= -25 | -34.1 | -47.1 | -32.2 | -40.0 | loop, extracted |
-| rise after the TXEN falling edge (dB, own row) | <= 0.5 | 0.00 | 0.02 | 0.00 | 0.00 | loop, extracted |
+| maximum output (dBm) | >= 10 | 13.82 | 12.42 | 12.14 | 14.87 | maxout, extracted |
+| peak driver Vds at 4.2 V (V) | <= 5.0 | 4.23 | 4.24 | 4.00 | 4.49 | maxout at vbat = 4.2, extracted |
+| harmonics at full power, H2 and H3 (dBc, stretch) | <= -25 | -58.4, -25.1 | -55.6, -32.9 | -58.1, -29.0 | -58.2, **-22.0** | maxout, extracted |
+| level error at +10, 0, -10 dBm (dB) | +-1.5 | 0.26, 0.18, 0.31 | -0.09, -0.06, -0.15 | -0.13, 0.11, 0.41 | 0.50, 0.46, 0.56 | loop, extracted |
+| level error at -15 dBm (dB, stretch) | +-2 | 0.77 | -0.06 | 1.21 | 0.80 | loop, extracted |
+| 3 dB step to +10 dBm, settling (us) and overshoot (dB) | <= 0.5, <= 1 | 0.12, 0.01 | 0.12, 0.02 | 0.23, 0.05 | 0.06, 0.03 | step, extracted |
+| 3 dB step to -10 dBm, settling (us) and overshoot (dB) | <= 0.5, <= 1 | 0.18, 0.02 | 0.22, 0.07 | 0.30, 0.16 | 0.08, 0.05 | step, extracted |
+| total power at +10 dBm (mW) | <= 70 | 46.4 | | | | loop, extracted |
+| output with TXEN low (dBm, own row) | <= -36 | -58.4 | -56.7 | -58.6 | -57.1 | loop, extracted |
+| output before the set-level ramp (dBm, own row) | <= -25 | -34.2 | -47.2 | -32.4 | -40.0 | loop, extracted |
+| rise after the TXEN falling edge (dB, own row) | <= 0.5 | 0.00 | 0.04 | 0.00 | 0.00 | loop, extracted |
 | driver gate peak at power-up (mV, own row) | <= 300 | 169 | 164 | 159 | 180 | startup, extracted |
 | output with fwd_en low (dBm, own row) | <= -45 | -58.1 | -56.7 | -57.8 | -57.6 | biasgen bench, schematic |
 | biasgen overshoot, worst of two currents (%, own row) | <= 20 | 13.1 | 17.7 | 17.1 | 11.6 | biasgen bench, schematic |
 | biasgen bandwidth, slower step (MHz, own row) | >= 21 | 44.6 | 51.9 | 34.9 | 52.7 | biasgen bench, schematic |
 | detector output at -10 dBm (mV) | >= 4 | 4.30 | 5.42 | 4.17 | 4.46 | detector, extracted |
 | trim step (mV) | 0.3 to 0.5 | 0.378 | 0.415 | 0.443 | 0.316 | trimdac, extracted |
-| error amplifier phase margin (deg) | >= 60 | 80.0 | 77.3 | 84.6 | 74.4 | erramp, schematic |
+| error amplifier phase margin, worse of two (deg) | >= 60 | 74.4 | 77.3 | 78.2 | 70.9 | erramp, schematic |
 | comparator offset, sigma of 20 (mV) | <= 5 | 3.59 | | | | comparator mismatch set, schematic |
 | calibration time (us) | <= 250 | 207.5 | 207.5 | 207.5 | 207.5 | startcal, extracted |
-| loop offset after calibration, worst of 20 (mV) | <= 0.5 | 0.169 | | | | startcal mismatch set, extracted |
+| loop offset after calibration, worst of 20 (mV) | <= 0.5 | 0.185 | | | | startcal mismatch set, extracted |
 | loop offset before trim, sigma of 20 (mV, own row) | <= 2.2 | 1.44 | | | | startcal mismatch set, extracted |
 | start-up bias ratio (own row) | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | 1.000 | startup, extracted |
 | start-up bias settling (us, own row) | <= 16 | 2.26 | 2.44 | 2.19 | 2.36 | startup, extracted |
 
-The step and maxout benches run the core of the circuit without the logic, with the logic's levels after calibration held by the bench and the trim at its reset code (design note on CI over its CPU budget). The loop and startcal benches run the logic through d_cosim. H3 in maxout is read at 32 points an RF period, where it reads about 0.5 dB below the 64-point figure at tt and 4.2 V, so the stretch row at tt (-25.3 dBc) is within that error of its limit. The loop's small-step runs (`make loopgain`, extracted, on the earlier bench) give a crossover of 0.87 MHz at -10 dBm at ss_hot and 3.33 MHz with 70 degrees of equivalent phase margin at +10 dBm at ff_cold.
+The step and maxout benches run the core of the circuit without the logic, with the logic's levels after calibration held by the bench and the trim at its reset code (design note on CI over its CPU budget). Maxout starts with the integrator at its rail and the set level above full scale (design note on the full-scale reading). The loop and startcal benches run the logic through d_cosim. H3 in maxout is read at 32 points an RF period, where it reads about 0.5 dB below the 64-point figure at tt and 4.2 V, so the stretch row at tt (-25.1 dBc) is within that error of its limit, and it misses at ff_cold. The loop's small-step runs (`make loopgain`, extracted, on an earlier bench) give a crossover of 0.87 MHz at -10 dBm at ss_hot and 3.33 MHz with 70 degrees of equivalent phase margin at +10 dBm at ff_cold.
 
-CPU time is not within its budget of 150 minutes. The summed run time of the benches in the run above was 488 minutes on an 8-core machine that carried about 10 runs at once, of which the four loop runs took 254, the step runs 74, the maxout runs 69 and the startcal runs 61. The CPU time line of .ci/run read zero in that run, because `times` ran in a pipeline's subshell, and is now taken in the script's own shell.
+CPU time is not within its budget of 150 minutes after three attempts. The run above printed 192 min 36 s of CPU time (`CI CPU time`, user and system of every process), on a machine that also carried other work. Its bench runs summed 220 minutes of wall time with about 10 runs at once: 87 in the four loop runs, 52 in step, 39 in startcal, 24 in maxout and 8 in detector. The RF benches need their holds for the slowest corner and 12 to 128 points an RF period for their figures, at about 10 ms a time point for the whole core (design note on CI over its CPU budget).
 
 ## Crossed corners
 
