@@ -28,6 +28,13 @@ build/cal_sar: rtl/cal_sar.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $<
 
+.PHONY: logic flow
+logic:
+	sh tb/run.sh
+
+flow:
+	sh flow/run.sh
+
 test:
 	tclsh tests/all.tcl
 
