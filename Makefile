@@ -70,9 +70,14 @@ build/layout/detcore.gds: layout/detcore.tcl build/xschem/detcore.spice
 		</dev/null >build/layout/magic.log 2>&1
 	@test -s $@ || { echo "no $@, see build/layout/magic.log"; exit 1; }
 
-model datasheet:
+datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending"
 	@exit 1
+
+model: all
+	@mkdir -p build/runs
+	$(SIM) model --corner tt --out build/signoff/model | tee build/runs/model.txt
+	@grep -E '^(level at|step to|burst at)' build/signoff/model/spec/model/tt/command.log | tee -a build/runs/model.txt
 
 # crossings of process, passives, temperature and battery beyond the locked corners, outside CI
 CROSSED_BENCHES := detector trimdac comparator erramp startup biasgen maxout

@@ -33,7 +33,7 @@ A square-law MOS detector on the output is compared with a matched replica that 
 
 Corners are tt (3.6 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_cold (4.2 V, -40 C), with the high passive corners at ss and the low ones at ff. Rows with a mismatch set run 20 fixed-seed samples at tt. The full list of what is not met or not built is `signoff/pending`.
 
-The clean-clone CI run of commit 611a9b4 (`bash .ci/run`, 31 min 9 s of wall time on 8 cores) ended with `SIGNOFF PASS detcore` and `SIGNOFF OPEN andpowerloop`, in which every failing item was on the pending list. Every figure below is from that run. "Extracted" means that detcore is the extraction of its layout and every other block its schematic, as in every bench of the whole circuit.
+The clean-clone CI run of commit 611a9b4 (`bash .ci/run`, 31 min 9 s of wall time on 8 cores) ended with `SIGNOFF PASS detcore` and `SIGNOFF OPEN andpowerloop`, in which every failing item was on the pending list. Every figure below is from that run, except the two rows of the model bench, which come from a `signoff sim` run of that bench at tt on the revision that added it (section on the real-number model). "Extracted" means that detcore is the extraction of its layout and every other block its schematic, as in every bench of the whole circuit.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|---|
@@ -61,6 +61,8 @@ The clean-clone CI run of commit 611a9b4 (`bash .ci/run`, 31 min 9 s of wall tim
 | loop offset before trim, sigma of 20 (mV, own row) | <= 2.2 | 1.44 | | | | startcal mismatch set, extracted |
 | start-up bias ratio (own row) | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | 1.000 | startup, extracted |
 | start-up bias settling (us, own row) | <= 16 | 2.26 | 2.44 | 2.19 | 2.36 | startup, extracted |
+| model against transistors, largest level difference (dB) | <= 0.5 | 0.12 | | | | model bench, model and extracted |
+| GSM time mask, smallest margin of six modelled bursts (dB) | >= 0 | 1.00 | | | | model bench, model |
 
 The step and maxout benches run the core of the circuit without the logic, with the logic's levels after calibration held by the bench and the trim at its reset code (design note on CI over its CPU budget). Maxout starts with the integrator at its rail and the set level above full scale (design note on the full-scale reading). The loop and startcal benches run the logic through d_cosim. H3 in maxout is read at 32 points an RF period, where it reads about 0.5 dB below the 64-point figure at tt and 4.2 V, so the stretch row at tt (-25.1 dBc) is within that error of its limit, and it misses at ff_cold. The loop's small-step runs (`make loopgain`, extracted, on an earlier bench) give a crossover of 0.87 MHz at -10 dBm at ss_hot and 3.33 MHz with 70 degrees of equivalent phase margin at +10 dBm at ff_cold.
 
@@ -131,6 +133,40 @@ On a rising EN the logic waits 16 clocks with the forward path off, then runs si
 | vctrl | falls |
 | control current, driver gate bias | fall |
 
+## Real-number model
+
+`model/andpowerloop.sv` models the loop in real numbers, one step for each RF period, and gives the output power of every period in dBm. TXEN and the set level drive it as they drive the IP: TXEN low parks the integrator at vth and forces zero forward current. The model bench (`scripts/model.tcl` with the decks in `benches/model/`) takes every parameter from short block simulations at the corner where it runs, fits it in Tcl and writes it into a parameter include in the run's folder, then compiles the model with Icarus. Nothing is carried over from an earlier run.
+
+| part | law in the model | block simulation |
+|---|---|---|
+| detector | vdet falls by A^2 (d0 + d1 A + d2 A^2) for the amplitude A at RFOUT | detcore with the error amplifier parked, RF from 50 ohm in 14 steps of 50 ns from -20.5 to +13 dBm, 16 points an RF period |
+| replica | vrep falls by w^2 (r0 + r1 w + r2 w^2) for the set level w at the pins | the same front end with RF off, DC sweep of the set level |
+| detector filter | one pole on vdet and the same on vrep | the responses to the RF steps |
+| integrator | dvctrl/dt = K (vdet - vrep + offset), K in three set-level ranges, clamped at its rails | front end with RF off: drift at zero input and at about 2 mV, each range selected through its own set level; range thresholds from a DC sweep and rails from 200 mV of input, error amplifier alone |
+| park level and dead zone | vctrl held at vth while TXEN is low; no current until the V-to-I threshold | vth at the operating point; threshold from the V-to-I fit |
+| distributor | I = g x / (1 + (g x / Ifs)^n)^(1/n) with x = vctrl - threshold | DC sweep of vctrl with the forward path as its load |
+| biasgen gate node | one pole on the control current | mean driver gate voltage after steps of vctrl with RF on |
+| driver and combiner | amplitude against control current, between 14 measured points | the forward path with RF on, vctrl stepped down from full scale, 16 points an RF period; with fwd_en low, the output 220 ns after the edge |
+| tuned load | one pole on the amplitude | the amplitude after the same steps, with the gate pole known |
+| residual offset | a constant added to vdet - vrep | the drift at zero input with the trim at its reset code, for the agreement run; +0.5 and -0.5 mV, the limit after calibration, for the bursts |
+
+The bench then runs the core on transistors as the step bench does (logic levels held, trim at the reset code, 16 points an RF period) through +10, 0, -7 and -10 dBm in 2 us, and the model through the same set-level sequence. agree_db is the largest difference in output level over the last 150 ns of +10, 0 and -10 dBm and over the per-period level every 50 ns through the 3 dB step from -7 to -10 dBm.
+
+Six GSM bursts follow in the model, at +10, 0 and -10 dBm with the offset at +0.5 and -0.5 mV. TXEN rises 20 us before the useful part (542.8 us) with the set level at zero. The set level rises as a raised cosine over 8 us to 3 us before the useful part and falls the same way from 3 us after it, and TXEN falls 16 us after it. Each burst is held to the power-versus-time template of 3GPP TS 45.005, Annex B, against its own mean level over the useful part, in blocks of 18 periods that are held to the strictest limit within them. `scripts/mask.tcl` lists which points of the template were typed in from where. mask_margin_db is the smallest margin of the six. The +10 dBm burst with +0.5 mV is written to `model_burst.dat` in the run's folder (time, power, upper and lower limit).
+
+A `signoff sim` run of the model bench at tt (detcore extracted, every other block its schematic) took 6.2 CPU-minutes on a lightly loaded machine and 9.3 on a loaded one. On the lightly loaded machine the transistor run took 3.5 minutes, the six modelled bursts 70 s and the block simulations 85 s:
+
+| figure | model | transistors |
+|---|---|---|
+| level at +10 dBm (dBm) | 10.129 | 10.065 |
+| level at 0 dBm (dBm) | 0.060 | -0.026 |
+| level at -10 dBm (dBm) | -10.113 | -10.186 |
+| largest difference in the step, at its first sample (dB) | 0.118 | |
+| agree_db (dB) | 0.118 | |
+| mask_margin_db (dB) | 1.00 | |
+
+The smallest margin of every burst is that to the +1 and -1 dB lines of the useful part, because the modelled level is flat there. Outside the useful part the smallest margin is 2.27 dB, at 18 us before it with +0.5 mV, where the offset holds the output at -19.3 dBm against the -17 dBm floor. With -0.5 mV it is 4.00 dB, on the +4 dB line. The model's output with TXEN low is -58.4 dBm, the level 220 ns after fwd_en falls. The output then settles lower (-70.9 dBm from the operating point of the transistor run). The model has no start-up delay of the forward path from zero current (design note on the forward law and the start from zero current).
+
 ## Building and running
 
 The project needs the tools of its machine: ngspice 45 with the XSPICE code models and Icarus co-simulation (`ivlng`), xschem, Icarus Verilog, Yosys, Tcl with tcltest, make, and the sky130A PDK under `$PDK_ROOT`. It also needs `signoff`, the sign-off tool installed on the machine, which judges every figure against the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
@@ -145,7 +181,8 @@ The project needs the tools of its machine: ngspice 45 with the XSPICE code mode
 | `make layout` | draws detcore with `layout/detcore.tcl` in Magic, then runs `signoff run` on `signoff/detcore.toml` (DRC, LVS, extraction, the detector row on the extracted core) |
 | `make crossed` | the block benches at the crossed corners of `benches/crossed.toml`, outside CI; table in `build/runs/crossed.md` |
 | `make loopgain` | 0.5 dB set steps at -10 and +10 dBm at every corner for the loop's crossover and phase margin, outside CI |
-| `make model`, `make datasheet` | not built yet; they say so and fail |
+| `make model` | the model bench at tt: block simulations, the fitted model against a closed-loop transistor run and the modelled GSM bursts; prints the model's levels beside the transistors' |
+| `make datasheet` | not built yet; it says so and fails |
 
 `make check` signs off `signoff/detcore.toml` before `signoff/andpowerloop.toml`, because every bench of the whole circuit simulates the extracted detcore. `.ci/run` installs what the distribution serves (Tcl, make), checks for the machine's EDA tools, runs `make check` and prints its own wall time and the CPU time of the whole run.
 
@@ -157,8 +194,9 @@ The project needs the tools of its machine: ngspice 45 with the XSPICE code mode
 | `layout/` | `detcore.tcl`, the Magic script that draws the detector core |
 | `spice/` | the hand-written top level, `andpowerloop` and its 1.8 V domain `andpowerloop_control` |
 | `rtl/` | `cal_sar.sv`, the calibration search, burst control and trim override |
-| `benches/` | the ngspice decks that the sign-off runs, and their shared bench sources |
-| `scripts/` | the Tcl measurements that the decks' post steps run |
+| `benches/` | the ngspice decks that the sign-off runs, their shared bench sources, and in `benches/model/` the block decks of the model bench |
+| `model/` | the real-number model of the loop and its testbench in SystemVerilog |
+| `scripts/` | the Tcl measurements that the decks' post steps run, and the model bench with its fits and the GSM template |
 | `tests/` | tcltest cases for the measurements, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the design review table, the design notes and the detcore layout plot with its generator |
