@@ -137,7 +137,7 @@ Second review
      - major
      - No set-level clamp is built. With the RF-driven replica (T1) full
        scale runs from +12.1 dBm at ss_hot to +14.9 dBm at ff_cold, and the
-       peak drain-source voltage at 4.2 V is 4.00 to 4.49 V over the four
+       peak drain-source voltage at 4.2 V is 4.00 to 4.48 V over the four
        corners, within the 4.7 V budget, so a clamp would guard nothing that
        the stress row needs. These figures are from the maxout bench with
        the integrator at its rail; the earlier bench read full scale low
@@ -215,8 +215,8 @@ from the sign-off run named in the README unless a run is named here.
        were still to come.
      - major
      - .ci/run prints the CPU time of the whole run beside its wall time.
-       Not met after three attempts: the clean-clone run of 611a9b4 printed
-       193 CPU-minutes against 150 (design note on CI over its CPU budget,
+       Not met after three attempts: the clean-clone run of fd11e1e printed
+       186 CPU-minutes against 150 (design note on CI over its CPU budget,
        README).
      - the CPU time printed by .ci/run (README)
    * - T4

@@ -33,12 +33,12 @@ A square-law MOS detector on the output is compared with a matched replica that 
 
 Corners are tt (3.6 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_cold (4.2 V, -40 C), with the high passive corners at ss and the low ones at ff. Rows with a mismatch set run 20 fixed-seed samples at tt. The full list of what is not met or not built is `signoff/pending`.
 
-The clean-clone CI run of commit 611a9b4 (`bash .ci/run`, 31 min 9 s of wall time on 8 cores) ended with `SIGNOFF PASS detcore` and `SIGNOFF OPEN andpowerloop`, in which every failing item was on the pending list. Every figure below is from that run, except the two rows of the model bench, which come from a `signoff sim` run of that bench at tt on the revision that added it (section on the real-number model). "Extracted" means that detcore is the extraction of its layout and every other block its schematic, as in every bench of the whole circuit.
+The clean-clone CI run of commit fd11e1e (`bash .ci/run`, 31 min 25 s of wall time on 8 cores) ended with `SIGNOFF PASS detcore` and `SIGNOFF PASS andpowerloop`. Every figure below is from that run. "Extracted" means that detcore is the extraction of its layout and every other block its schematic, as in every bench of the whole circuit.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | source |
 |---|---|---|---|---|---|---|
 | maximum output (dBm) | >= 10 | 13.82 | 12.42 | 12.14 | 14.87 | maxout, extracted |
-| peak driver Vds at 4.2 V (V) | <= 5.0 | 4.23 | 4.24 | 4.00 | 4.49 | maxout at vbat = 4.2, extracted |
+| peak driver Vds at 4.2 V (V) | <= 5.0 | 4.23 | 4.24 | 4.00 | 4.48 | maxout at vbat = 4.2, extracted |
 | harmonics at full power, H2 and H3 (dBc, stretch) | <= -25 | -58.4, -25.1 | -55.6, -32.9 | -58.1, -29.0 | -58.2, **-22.0** | maxout, extracted |
 | level error at +10, 0, -10 dBm (dB) | +-1.5 | 0.26, 0.18, 0.31 | -0.09, -0.06, -0.15 | -0.13, 0.11, 0.41 | 0.50, 0.46, 0.56 | loop, extracted |
 | level error at -15 dBm (dB, stretch) | +-2 | 0.77 | -0.06 | 1.21 | 0.80 | loop, extracted |
@@ -63,10 +63,14 @@ The clean-clone CI run of commit 611a9b4 (`bash .ci/run`, 31 min 9 s of wall tim
 | start-up bias settling (us, own row) | <= 16 | 2.26 | 2.44 | 2.19 | 2.36 | startup, extracted |
 | model against transistors, largest level difference (dB) | <= 0.5 | 0.12 | | | | model bench, model and extracted |
 | GSM time mask, smallest margin of six modelled bursts (dB) | >= 0 | 1.00 | | | | model bench, model |
+| failed checks of the logic's testbench | 0 | 0 | | | | logic bench, RTL in Icarus |
+| outputs unknown after reset | 0 | 0 | | | | logic bench, RTL in Icarus |
+| routing and DRC violations after the flow | 0 | 0 | | | | flow |
+| worst setup and hold slack of slow and fast (ns) | >= 0 | 17.66, 0.30 | | | | flow, slack at slow and fast |
 
 The step and maxout benches run the core of the circuit without the logic, with the logic's levels after calibration held by the bench and the trim at its reset code (design note on CI over its CPU budget). Maxout starts with the integrator at its rail and the set level above full scale (design note on the full-scale reading). The loop and startcal benches run the logic through d_cosim. H3 in maxout is read at 32 points an RF period, where it reads about 0.5 dB below the 64-point figure at tt and 4.2 V, so the stretch row at tt (-25.1 dBc) is within that error of its limit, and it misses at ff_cold. The loop's small-step runs (`make loopgain`, extracted, on an earlier bench) give a crossover of 0.87 MHz at -10 dBm at ss_hot and 3.33 MHz with 70 degrees of equivalent phase margin at +10 dBm at ff_cold.
 
-CPU time is not within its budget of 150 minutes after three attempts. The run above printed 192 min 36 s of CPU time (`CI CPU time`, user and system of every process), on a machine that also carried other work. Its bench runs summed 220 minutes of wall time with about 10 runs at once: 87 in the four loop runs, 52 in step, 39 in startcal, 24 in maxout and 8 in detector. The RF benches need their holds for the slowest corner and 12 to 128 points an RF period for their figures, at about 10 ms a time point for the whole core (design note on CI over its CPU budget).
+CPU time is not within its budget of 150 minutes after three attempts. The run above printed 185 min 53 s of CPU time (`CI CPU time`, user and system of every process). Its bench runs summed 179 minutes of wall time with about 10 runs at once: 67 in the four loop runs, 43 in step, 25 in startcal, 19 in maxout, 8 in the model bench, 6 in detector and 3 in the flow. The RF benches need their holds for the slowest corner and 12 to 128 points an RF period for their figures, at about 10 ms a time point for the whole core (design note on CI over its CPU budget).
 
 ## Crossed corners
 
@@ -126,6 +130,10 @@ RF must be present and the set level at zero when TXEN rises, and the set level 
 
 On a rising EN the logic waits 16 clocks with the forward path off, then runs six 32-clock decisions, MSB first. In each, the integrator is reset for one clock, integrates vdet - vrep for 30 clocks, and the comparator is strobed in the last clock. A bit is kept while the integrator output still rises, that is while the offset is positive. A half-step element raises vdet - vrep during the search and is switched off afterwards, so the kept code leaves less than half a step. CALDONE rises on the 208th clock edge after EN, and the integrator is parked at the V-to-I threshold until TXEN rises.
 
+TXEN must be low when CALDONE rises. With TXEN already high, cal_sar raises fwd_en at once without parking the integrator, so the first burst starts from the integrator's last search level (listed in `signoff/pending`).
+
+The logic has its own testbench (`tb/`, `make logic`), which runs cal_sar against a behavioural front end: an offset in vdet - vrep, the integrator with a gain of 300 and the comparator with a 6 mV offset of either sign. It checks the kept code at offsets 0.1 step either side of every code boundary (codes 0 and 63 included), the 16 + 6 x 32 schedule of reset and strobe, EN dropped at seven points of the search, bursts with the clock stopped after CALDONE, a TXEN pulse during the search and the trim override. A second bench starts every register unknown and counts unknown outputs after reset. `flow/` takes cal_sar through the OpenROAD flow scripts on sky130hd (`make flow`), timed at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries with a 5% derate at the 1 MHz clock. EN, TXEN and the override change on the falling clock edge, as in every bench, and cmp arrives at most 50 ns after the rising edge.
+
 | signal | when the output power rises |
 |---|---|
 | vdet | falls |
@@ -154,7 +162,7 @@ The bench then runs the core on transistors as the step bench does (logic levels
 
 Six GSM bursts follow in the model, at +10, 0 and -10 dBm with the offset at +0.5 and -0.5 mV. TXEN rises 20 us before the useful part (542.8 us) with the set level at zero. The set level rises as a raised cosine over 8 us to 3 us before the useful part and falls the same way from 3 us after it, and TXEN falls 16 us after it. Each burst is held to the power-versus-time template of 3GPP TS 45.005, Annex B, against its own mean level over the useful part, in blocks of 18 periods that are held to the strictest limit within them. `scripts/mask.tcl` lists which points of the template were typed in from where. mask_margin_db is the smallest margin of the six. The +10 dBm burst with +0.5 mV is written to `model_burst.dat` in the run's folder (time, power, upper and lower limit).
 
-A `signoff sim` run of the model bench at tt (detcore extracted, every other block its schematic) took 6.2 CPU-minutes on a lightly loaded machine and 9.3 on a loaded one. On the lightly loaded machine the transistor run took 3.5 minutes, the six modelled bursts 70 s and the block simulations 85 s:
+The CI run of the Results section gave the figures below (model bench at tt, detcore extracted, every other block its schematic). A `signoff sim` run of the bench took 6.2 CPU-minutes on a lightly loaded machine and 9.3 on a loaded one, of which the transistor run took 3.5 minutes, the six modelled bursts 70 s and the block simulations 85 s on the lightly loaded machine.
 
 | figure | model | transistors |
 |---|---|---|
@@ -169,7 +177,7 @@ The smallest margin of every burst is that to the +1 and -1 dB lines of the usef
 
 ## Building and running
 
-The project needs the tools of its machine: ngspice 45 with the XSPICE code models and Icarus co-simulation (`ivlng`), xschem, Icarus Verilog, Yosys, Tcl with tcltest, make, and the sky130A PDK under `$PDK_ROOT`. It also needs `signoff`, the sign-off tool installed on the machine, which judges every figure against the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+The project needs the tools of its machine: ngspice 45 with the XSPICE code models and Icarus co-simulation (`ivlng`), xschem, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, KLayout, Magic, netgen, Tcl with tcltest, make, and the sky130A PDK under `$PDK_ROOT`. It also needs `signoff`, the sign-off tool installed on the machine, which judges every figure against the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 | command | what it does |
 |---|---|
@@ -181,6 +189,8 @@ The project needs the tools of its machine: ngspice 45 with the XSPICE code mode
 | `make layout` | draws detcore with `layout/detcore.tcl` in Magic, then runs `signoff run` on `signoff/detcore.toml` (DRC, LVS, extraction, the detector row on the extracted core) |
 | `make crossed` | the block benches at the crossed corners of `benches/crossed.toml`, outside CI; table in `build/runs/crossed.md` |
 | `make loopgain` | 0.5 dB set steps at -10 and +10 dBm at every corner for the loop's crossover and phase margin, outside CI |
+| `make logic` | the self-checking testbench of cal_sar and the reset test in Icarus |
+| `make flow` | cal_sar through the OpenROAD flow, with violations and the worst setup and hold slack of both corners |
 | `make model` | the model bench at tt: block simulations, the fitted model against a closed-loop transistor run and the modelled GSM bursts; prints the model's levels beside the transistors' |
 | `make datasheet` | not built yet; it says so and fails |
 
@@ -195,6 +205,8 @@ The project needs the tools of its machine: ngspice 45 with the XSPICE code mode
 | `spice/` | the hand-written top level, `andpowerloop` and its 1.8 V domain `andpowerloop_control` |
 | `rtl/` | `cal_sar.sv`, the calibration search, burst control and trim override |
 | `benches/` | the ngspice decks that the sign-off runs, their shared bench sources, and in `benches/model/` the block decks of the model bench |
+| `tb/` | the testbench and the reset test of cal_sar, with the behavioural front end |
+| `flow/` | the flow configuration, constraints and report script of cal_sar |
 | `model/` | the real-number model of the loop and its testbench in SystemVerilog |
 | `scripts/` | the Tcl measurements that the decks' post steps run, and the model bench with its fits and the GSM template |
 | `tests/` | tcltest cases for the measurements, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |

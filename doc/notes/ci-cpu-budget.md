@@ -26,3 +26,5 @@ Attempt 3 timed every bench at tt on an idle machine and found where the time go
 Single runs at tt after these changes under `signoff sim`, on an 8-core machine with four to eight runs at once: the loop, step, startcal and detector runs took 1688 CPU-seconds together (the loop about 1060 of them), and maxout about 180 s a run. Over the whole run that comes to about 180 CPU-minutes: four loop runs near 70, four step runs 31, eight maxout runs 24, 24 startcal runs 27, eight detector runs 12, and the rest under 15. The CPU time of the whole run is in the README, from the clean-clone run of this revision.
 
 The clean-clone run of 611a9b4, which carries attempt 3, printed 192 min 36 s of CPU time and 31 min 9 s of wall time on 8 cores, with other work on the machine. Its four loop runs took 20 to 24 minutes of wall time each, against 60 to 64 before. The budget stays unmet after three attempts. What is left is set by the rows themselves: the RF benches hold each level for as long as ss_hot needs to settle (0.7 to 0.9 us, about 3,500 RF periods in the loop), at the points an RF period that their figures need (12 to 15 in loop, 16 in step, 32 in maxout for H3, 128 in detector), and every time point of the whole core costs about 10 ms.
+
+The logic's testbench, the flow and the model bench came after attempt 3. The clean-clone run of fd11e1e, which carries them, printed 185 min 53 s of CPU time and 31 min 25 s of wall time on 8 cores. The flow took 2.8 minutes and the model bench 7.5 minutes of it.
