@@ -70,9 +70,10 @@ build/layout/detcore.gds: layout/detcore.tcl build/xschem/detcore.spice
 		</dev/null >build/layout/magic.log 2>&1
 	@test -s $@ || { echo "no $@, see build/layout/magic.log"; exit 1; }
 
+# from the last sign-off run in build/signoff, which make check leaves
 datasheet:
-	@echo "make $@: not built yet, listed in signoff/pending"
-	@exit 1
+	tclsh scripts/datasheet.tcl $(CURDIR) build/signoff/andpowerloop build/signoff/detcore doc
+	$(or $(PYTHON_EXE),python3) doc/detcore_layout.py build/layout/detcore.gds doc/detcore_layout.png
 
 model: all
 	@mkdir -p build/runs

@@ -416,6 +416,20 @@ proc measure::segments {times values min_length {tolerance 1e-3}} {
     return $result
 }
 
+# steps between consecutive held set levels above zero: step time, end of the next hold, from and to in dBm
+proc measure::set_steps {times vset min_length} {
+    set held [lmap segment [segments $times $vset $min_length] {
+        if {[lindex $segment 2] < 0.01} continue
+        set segment
+    }]
+    set steps {}
+    foreach before [lrange $held 0 end-1] after [lrange $held 1 end] {
+        lappend steps [list [lindex $before 1] [lindex $after 1] \
+            [set_level_dbm [lindex $before 2]] [set_level_dbm [lindex $after 2]]]
+    }
+    return $steps
+}
+
 # the nearest named level within half a dB, or an error
 proc measure::level_name {level_dbm names} {
     foreach {name nominal} $names {

@@ -6,13 +6,8 @@ dict with record {}
 
 # each step between held set levels, named by where it ends
 set found {}
-set held [lmap segment [measure::segments $times $vset 0.5e-6] {
-    if {[lindex $segment 2] < 0.01} continue
-    set segment
-}]
-foreach before [lrange $held 0 end-1] after [lrange $held 1 end] {
-    set from_dbm [measure::set_level_dbm [lindex $before 2]]
-    set to_dbm [measure::set_level_dbm [lindex $after 2]]
+foreach step [measure::set_steps $times $vset 0.5e-6] {
+    lassign $step step_time end from_dbm to_dbm
     if {abs($to_dbm - 10) <= 0.5} {
         set suffix max
     } elseif {abs($to_dbm + 10) <= 0.5} {
@@ -20,8 +15,6 @@ foreach before [lrange $held 0 end-1] after [lrange $held 1 end] {
     } else {
         continue
     }
-    set step_time [lindex $before 1]
-    set end [lindex $after 1]
     set final [measure::dbm [measure::window_power $series [expr {$end - 0.3e-6}] $end]]
     set direction [expr {$to_dbm > $from_dbm ? 1 : -1}]
     measure::say settle_${suffix}_us [expr {1e6 * [measure::settle_time $series $step_time $final 0.5 $end]}]

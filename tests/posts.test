@@ -31,7 +31,7 @@ proc write_rows {path header rows} {
 # piecewise set level (V), output amplitude (V) and extras against time
 proc loop_record {folder levels {bump 1.0} {ripple 0.0}} {
     set rows {}
-    set step [expr {1.0 / 900e6 / 32}]
+    set step [expr {1.0 / 900e6 / 16}]
     for {set t 0.0} {$t <= 3.6e-6} {set t [expr {$t + $step}]} {
         set vset 0.0
         set amplitude 0.001
@@ -132,7 +132,7 @@ proc step_level {t} {
 
 proc step_record {folder} {
     set rows {}
-    set step [expr {1.0 / 900e6 / 32}]
+    set step [expr {1.0 / 900e6 / 16}]
     for {set t 0.0} {$t <= 4.3e-6} {set t [expr {$t + $step}]} {
         set level [step_level $t]
         if {$level eq ""} {

@@ -1,0 +1,3 @@
+[[spec]]
+name = "max_output"
+min 10

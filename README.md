@@ -31,46 +31,15 @@ A square-law MOS detector on the output is compared with a matched replica that 
 
 ## Results
 
-Corners are tt (3.6 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_cold (4.2 V, -40 C), with the high passive corners at ss and the low ones at ff. Rows with a mismatch set run 20 fixed-seed samples at tt. The full list of what is not met or not built is `signoff/pending`.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the ports, the operating conditions and every row of the specification as minimum, typical and maximum over the corners and at each corner, with the bench and netlist of each figure, the main curves, the model's figures, the layout and the open items. `make datasheet` writes it from the last sign-off run that `make check` leaves in `build/signoff`, and the committed copy names the run that made it.
 
-The clean-clone CI run of commit fd11e1e (`bash .ci/run`, 31 min 25 s of wall time on 8 cores) ended with `SIGNOFF PASS detcore` and `SIGNOFF PASS andpowerloop`. Every figure below is from that run. "Extracted" means that detcore is the extraction of its layout and every other block its schematic, as in every bench of the whole circuit.
+Corners are tt (3.6 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_cold (4.2 V, -40 C), with the high passive corners at ss and the low ones at ff. Rows with a mismatch set run 20 fixed-seed samples at tt. "Extracted" means that detcore is the extraction of its layout and every other block its schematic, as in every bench of the whole circuit. The full list of what is not met or not built is `signoff/pending`.
 
-| row | limit | tt | ss_cold | ss_hot | ff_cold | source |
-|---|---|---|---|---|---|---|
-| maximum output (dBm) | >= 10 | 13.82 | 12.42 | 12.14 | 14.87 | maxout, extracted |
-| peak driver Vds at 4.2 V (V) | <= 5.0 | 4.23 | 4.24 | 4.00 | 4.48 | maxout at vbat = 4.2, extracted |
-| harmonics at full power, H2 and H3 (dBc, stretch) | <= -25 | -58.4, -25.1 | -55.6, -32.9 | -58.1, -29.0 | -58.2, **-22.0** | maxout, extracted |
-| level error at +10, 0, -10 dBm (dB) | +-1.5 | 0.26, 0.18, 0.31 | -0.09, -0.06, -0.15 | -0.13, 0.11, 0.41 | 0.50, 0.46, 0.56 | loop, extracted |
-| level error at -15 dBm (dB, stretch) | +-2 | 0.77 | -0.06 | 1.21 | 0.80 | loop, extracted |
-| 3 dB step to +10 dBm, settling (us) and overshoot (dB) | <= 0.5, <= 1 | 0.12, 0.01 | 0.12, 0.02 | 0.23, 0.05 | 0.06, 0.03 | step, extracted |
-| 3 dB step to -10 dBm, settling (us) and overshoot (dB) | <= 0.5, <= 1 | 0.18, 0.02 | 0.22, 0.07 | 0.30, 0.16 | 0.08, 0.05 | step, extracted |
-| total power at +10 dBm (mW) | <= 70 | 46.4 | | | | loop, extracted |
-| output with TXEN low (dBm, own row) | <= -36 | -58.4 | -56.7 | -58.6 | -57.1 | loop, extracted |
-| output before the set-level ramp (dBm, own row) | <= -25 | -34.2 | -47.2 | -32.4 | -40.0 | loop, extracted |
-| rise after the TXEN falling edge (dB, own row) | <= 0.5 | 0.00 | 0.04 | 0.00 | 0.00 | loop, extracted |
-| driver gate peak at power-up (mV, own row) | <= 300 | 169 | 164 | 159 | 180 | startup, extracted |
-| output with fwd_en low (dBm, own row) | <= -45 | -58.1 | -56.7 | -57.8 | -57.6 | biasgen bench, schematic |
-| biasgen overshoot, worst of two currents (%, own row) | <= 20 | 13.1 | 17.7 | 17.1 | 11.6 | biasgen bench, schematic |
-| biasgen bandwidth, slower step (MHz, own row) | >= 21 | 44.6 | 51.9 | 34.9 | 52.7 | biasgen bench, schematic |
-| detector output at -10 dBm (mV) | >= 4 | 4.30 | 5.42 | 4.17 | 4.46 | detector, extracted |
-| trim step (mV) | 0.3 to 0.5 | 0.378 | 0.415 | 0.443 | 0.316 | trimdac, extracted |
-| error amplifier phase margin, worse of two (deg) | >= 60 | 74.4 | 77.3 | 78.2 | 70.9 | erramp, schematic |
-| comparator offset, sigma of 20 (mV) | <= 5 | 3.59 | | | | comparator mismatch set, schematic |
-| calibration time (us) | <= 250 | 207.5 | 207.5 | 207.5 | 207.5 | startcal, extracted |
-| loop offset after calibration, worst of 20 (mV) | <= 0.5 | 0.185 | | | | startcal mismatch set, extracted |
-| loop offset before trim, sigma of 20 (mV, own row) | <= 2.2 | 1.44 | | | | startcal mismatch set, extracted |
-| start-up bias ratio (own row) | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | 1.000 | startup, extracted |
-| start-up bias settling (us, own row) | <= 16 | 2.26 | 2.44 | 2.19 | 2.36 | startup, extracted |
-| model against transistors, largest level difference (dB) | <= 0.5 | 0.12 | | | | model bench, model and extracted |
-| GSM time mask, smallest margin of six modelled bursts (dB) | >= 0 | 1.00 | | | | model bench, model |
-| failed checks of the logic's testbench | 0 | 0 | | | | logic bench, RTL in Icarus |
-| outputs unknown after reset | 0 | 0 | | | | logic bench, RTL in Icarus |
-| routing and DRC violations after the flow | 0 | 0 | | | | flow |
-| worst setup and hold slack of slow and fast (ns) | >= 0 | 17.66, 0.30 | | | | flow, slack at slow and fast |
+The clean-clone CI run of commit 1de03bd (`bash .ci/run`, 40 min 48 s of wall time on 8 cores) ended with `SIGNOFF PASS detcore` and `SIGNOFF PASS andpowerloop`, with the same figures as the run of fd11e1e that the earlier README quoted. The third harmonic misses its stretch limit at ff_cold (-22.0 dBc), and every other row is met.
 
-The step and maxout benches run the core of the circuit without the logic, with the logic's levels after calibration held by the bench and the trim at its reset code (design note on CI over its CPU budget). Maxout starts with the integrator at its rail and the set level above full scale (design note on the full-scale reading). The loop and startcal benches run the logic through d_cosim. H3 in maxout is read at 32 points an RF period, where it reads about 0.5 dB below the 64-point figure at tt and 4.2 V, so the stretch row at tt (-25.1 dBc) is within that error of its limit, and it misses at ff_cold. The loop's small-step runs (`make loopgain`, extracted, on an earlier bench) give a crossover of 0.87 MHz at -10 dBm at ss_hot and 3.33 MHz with 70 degrees of equivalent phase margin at +10 dBm at ff_cold.
+The step and maxout benches run the core of the circuit without the logic, with the logic's levels after calibration held by the bench and the trim at its reset code (design note on CI over its CPU budget). Maxout starts with the integrator at its rail and the set level above full scale (design note on the full-scale reading). The loop and startcal benches run the logic through d_cosim. The loop's small-step runs (extracted, on an earlier bench) gave a crossover of 0.87 MHz at -10 dBm at ss_hot and 3.33 MHz with 70 degrees of equivalent phase margin at +10 dBm at ff_cold.
 
-CPU time is not within its budget of 150 minutes after three attempts. The run above printed 185 min 53 s of CPU time (`CI CPU time`, user and system of every process). Its bench runs summed 179 minutes of wall time with about 10 runs at once: 67 in the four loop runs, 43 in step, 25 in startcal, 19 in maxout, 8 in the model bench, 6 in detector and 3 in the flow. The RF benches need their holds for the slowest corner and 12 to 128 points an RF period for their figures, at about 10 ms a time point for the whole core (design note on CI over its CPU budget).
+CPU time is not within its budget of 150 minutes after three attempts. The run of 1de03bd printed 201 min 23 s of CPU time (`CI CPU time`, user and system of every process), against 185 min 53 s for fd11e1e. The difference is mostly the planted circuit fault that 1de03bd added, whose check reruns the model bench (7.5 CPU-minutes in the run of fd11e1e). In the run of fd11e1e the bench runs summed 179 minutes of wall time with about 10 runs at once: 67 in the four loop runs, 43 in step, 25 in startcal, 19 in maxout, 8 in the model bench, 6 in detector and 3 in the flow. The RF benches need their holds for the slowest corner and 12 to 128 points an RF period for their figures, at about 10 ms a time point for the whole core (design note on CI over its CPU budget).
 
 ## Crossed corners
 
@@ -105,41 +74,9 @@ The block benches also ran once at the crossings that the specification's ranges
 
 Two cases failed and are listed in `signoff/pending`. The detector output falls to 3.58 mV at 85 C with the low resistor corner, where the low load resistor and the mobility at 85 C add up. H3 misses the stretch limit at both fast crossings at 3.0 V and at ss with low passives at 85 C. The rows of maximum output, peak Vds and H3 are from a rerun of maxout at the crossings on this revision, with the integrator at its rail (design note on the full-scale reading); the earlier bench had read full scale low, most at 4.2 V. A third failure is mended: with VBAT up before VDD the distributor's level shifter settled with the forward path enabled, and at ss_cold_4v2 the driver gates reached 0.91 V for about 40 ns when VDD came up. The level shifter now falls to off whenever neither of its inputs is driven (design note on the power-up order), and the own row startup_driver_gate holds the gate peak at every corner; the gate peaks above are from the startup bench of `make crossed` after that change, with detcore extracted. The comparator's single-sample offset has no row. Peak Vds at the 3.0 V crossings is at 3.0 V, the others at 4.2 V. `make crossed` took about 130 CPU-minutes on a loaded machine with the earlier maxout bench, most of it in the eight maxout runs; the eight runs of the present bench took about 25 CPU-minutes.
 
-## Ports
+## Calibration logic
 
-| port | direction | range | description |
-|---|---|---|---|
-| VBAT | supply | 3.0 to 4.2 V | battery: drivers, combiner centre taps, distributor, bias generators |
-| VDD | supply | 1.8 V | control: detector, trim DAC, error amplifier, comparator, logic |
-| VSS | ground | | the one ground |
-| RFINP, RFINN | input | 0 dBm | differential drive from a 50 ohm source through a balun |
-| RFOUT | output | -15 to +13 dBm | single-ended into 50 ohm |
-| VSETP, VSETN | input | 0 to 1.0 V differential | set level, P = 10 dBm + 20 log10((VSETP - VSETN) / 1 V), common mode at VCM |
-| VCM | output | about 0.6 V | detector bias, the common-mode reference of the set-level source |
-| IBIAS | input | 10 uA | reference current sunk by the IP |
-| EN | input | 1.8 V logic | low holds the forward path off and the logic in reset; a rising edge starts calibration |
-| TXEN | input | 1.8 V logic | after CALDONE, high closes the loop and low forces zero forward current and parks the integrator |
-| CLK | input | 1 MHz | calibration clock, needed only until CALDONE |
-| TRIMOVR, TRIMIN[5:0] | input | 1.8 V logic | trim override for test: while TRIMOVR is high the DAC takes TRIMIN |
-| CALDONE | output | 1.8 V logic | high once the trim code is kept |
-| TRIM[5:0] | output | 1.8 V logic | the code that the DAC uses |
-
-RF must be present and the set level at zero when TXEN rises, and the set level must be back at zero before TXEN falls. After CALDONE, TXEN acts on the forward path and the integrator through gates only, so CLK may be stopped.
-
-## Operation
-
-On a rising EN the logic waits 16 clocks with the forward path off, then runs six 32-clock decisions, MSB first. In each, the integrator is reset for one clock, integrates vdet - vrep for 30 clocks, and the comparator is strobed in the last clock. A bit is kept while the integrator output still rises, that is while the offset is positive. A half-step element raises vdet - vrep during the search and is switched off afterwards, so the kept code leaves less than half a step. CALDONE rises on the 208th clock edge after EN, and the integrator is parked at the V-to-I threshold until TXEN rises.
-
-TXEN must be low when CALDONE rises. With TXEN already high, cal_sar raises fwd_en at once without parking the integrator, so the first burst starts from the integrator's last search level (listed in `signoff/pending`).
-
-The logic has its own testbench (`tb/`, `make logic`), which runs cal_sar against a behavioural front end: an offset in vdet - vrep, the integrator with a gain of 300 and the comparator with a 6 mV offset of either sign. It checks the kept code at offsets 0.1 step either side of every code boundary (codes 0 and 63 included), the 16 + 6 x 32 schedule of reset and strobe, EN dropped at seven points of the search, bursts with the clock stopped after CALDONE, a TXEN pulse during the search and the trim override. A second bench starts every register unknown and counts unknown outputs after reset. `flow/` takes cal_sar through the OpenROAD flow scripts on sky130hd (`make flow`), timed at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries with a 5% derate at the 1 MHz clock. EN, TXEN and the override change on the falling clock edge, as in every bench, and cmp arrives at most 50 ns after the rising edge.
-
-| signal | when the output power rises |
-|---|---|
-| vdet | falls |
-| vdet - vrep | falls |
-| vctrl | falls |
-| control current, driver gate bias | fall |
+The ports, the power-up sequence and the calibration search are described in the datasheet. The logic has its own testbench (`tb/`, `make logic`), which runs cal_sar against a behavioural front end: an offset in vdet - vrep, the integrator with a gain of 300 and the comparator with a 6 mV offset of either sign. It checks the kept code at offsets 0.1 step either side of every code boundary (codes 0 and 63 included), the 16 + 6 x 32 schedule of reset and strobe, EN dropped at seven points of the search, bursts with the clock stopped after CALDONE, a TXEN pulse during the search and the trim override. A second bench starts every register unknown and counts unknown outputs after reset. `flow/` takes cal_sar through the OpenROAD flow scripts on sky130hd (`make flow`), timed at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries with a 5% derate at the 1 MHz clock. EN, TXEN and the override change on the falling clock edge, as in every bench, and cmp arrives at most 50 ns after the rising edge.
 
 ## Real-number model
 
@@ -162,22 +99,13 @@ The bench then runs the core on transistors as the step bench does (logic levels
 
 Six GSM bursts follow in the model, at +10, 0 and -10 dBm with the offset at +0.5 and -0.5 mV. TXEN rises 20 us before the useful part (542.8 us) with the set level at zero. The set level rises as a raised cosine over 8 us to 3 us before the useful part and falls the same way from 3 us after it, and TXEN falls 16 us after it. Each burst is held to the power-versus-time template of 3GPP TS 45.005, Annex B, against its own mean level over the useful part, in blocks of 18 periods that are held to the strictest limit within them. `scripts/mask.tcl` lists which points of the template were typed in from where. mask_margin_db is the smallest margin of the six. The +10 dBm burst with +0.5 mV is written to `model_burst.dat` in the run's folder (time, power, upper and lower limit).
 
-The CI run of the Results section gave the figures below (model bench at tt, detcore extracted, every other block its schematic). A `signoff sim` run of the bench took 6.2 CPU-minutes on a lightly loaded machine and 9.3 on a loaded one, of which the transistor run took 3.5 minutes, the six modelled bursts 70 s and the block simulations 85 s on the lightly loaded machine.
+The datasheet holds the model's figures from the run that made it: its levels beside the transistors', the largest difference in the step, and each burst's margin. A `signoff sim` run of the bench took 6.2 CPU-minutes on a lightly loaded machine and 9.3 on a loaded one, of which the transistor run took 3.5 minutes, the six modelled bursts 70 s and the block simulations 85 s on the lightly loaded machine.
 
-| figure | model | transistors |
-|---|---|---|
-| level at +10 dBm (dBm) | 10.129 | 10.065 |
-| level at 0 dBm (dBm) | 0.060 | -0.026 |
-| level at -10 dBm (dBm) | -10.113 | -10.186 |
-| largest difference in the step, at its first sample (dB) | 0.118 | |
-| agree_db (dB) | 0.118 | |
-| mask_margin_db (dB) | 1.00 | |
-
-The smallest margin of every burst is that to the +1 and -1 dB lines of the useful part, because the modelled level is flat there. Outside the useful part the smallest margin is 2.27 dB, at 18 us before it with +0.5 mV, where the offset holds the output at -19.3 dBm against the -17 dBm floor. With -0.5 mV it is 4.00 dB, on the +4 dB line. The model's output with TXEN low is -58.4 dBm, the level 220 ns after fwd_en falls. The output then settles lower (-70.9 dBm from the operating point of the transistor run). The model has no start-up delay of the forward path from zero current (design note on the forward law and the start from zero current).
+In the run of 1de03bd (model bench at tt, detcore extracted), agree_db is 0.118 dB and mask_margin_db 1.00 dB. The smallest margin of every burst is that to the +1 and -1 dB lines of the useful part, because the modelled level is flat there. Outside the useful part the smallest margin is 2.27 dB, at 18 us before it with +0.5 mV, where the offset holds the output at -19.3 dBm against the -17 dBm floor. With -0.5 mV it is 4.00 dB, on the +4 dB line. The model's output with TXEN low is -58.4 dBm, the level 220 ns after fwd_en falls. The output then settles lower (-70.9 dBm from the operating point of the transistor run, in the run of fd11e1e). The model has no start-up delay of the forward path from zero current (design note on the forward law and the start from zero current).
 
 ## Building and running
 
-The project needs the tools of its machine: ngspice 45 with the XSPICE code models and Icarus co-simulation (`ivlng`), xschem, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, KLayout, Magic, netgen, Tcl with tcltest, make, and the sky130A PDK under `$PDK_ROOT`. It also needs `signoff`, the sign-off tool installed on the machine, which judges every figure against the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+The project needs the tools of its machine: ngspice 45 with the XSPICE code models and Icarus co-simulation (`ivlng`), xschem, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, KLayout, Magic, netgen, Tcl with tcltest and tcllib, make, gnuplot, and the sky130A PDK under `$PDK_ROOT`. It also needs `signoff`, the sign-off tool installed on the machine, which judges every figure against the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 | command | what it does |
 |---|---|
@@ -192,9 +120,9 @@ The project needs the tools of its machine: ngspice 45 with the XSPICE code mode
 | `make logic` | the self-checking testbench of cal_sar and the reset test in Icarus |
 | `make flow` | cal_sar through the OpenROAD flow, with violations and the worst setup and hold slack of both corners |
 | `make model` | the model bench at tt: block simulations, the fitted model against a closed-loop transistor run and the modelled GSM bursts; prints the model's levels beside the transistors' |
-| `make datasheet` | not built yet; it says so and fails |
+| `make datasheet` | writes `doc/datasheet.md` and its plots in `doc/datasheet/` from the last sign-off run in `build/signoff`, with gnuplot, and redraws `doc/detcore_layout.png` from the GDS with KLayout |
 
-`make check` signs off `signoff/detcore.toml` before `signoff/andpowerloop.toml`, because every bench of the whole circuit simulates the extracted detcore. `.ci/run` installs what the distribution serves (Tcl, make), checks for the machine's EDA tools, runs `make check` and prints its own wall time and the CPU time of the whole run.
+`make check` signs off `signoff/detcore.toml` before `signoff/andpowerloop.toml`, because every bench of the whole circuit simulates the extracted detcore. `.ci/run` installs what the distribution serves (Tcl with tcllib, make, gnuplot-nox and its fonts), checks for the machine's EDA tools, runs `make check` and then `make datasheet`, and prints its own wall time and the CPU time of the whole run.
 
 ## Layout of the sources
 
@@ -208,7 +136,7 @@ The project needs the tools of its machine: ngspice 45 with the XSPICE code mode
 | `tb/` | the testbench and the reset test of cal_sar, with the behavioural front end |
 | `flow/` | the flow configuration, constraints and report script of cal_sar |
 | `model/` | the real-number model of the loop and its testbench in SystemVerilog |
-| `scripts/` | the Tcl measurements that the decks' post steps run, and the model bench with its fits and the GSM template |
+| `scripts/` | the Tcl measurements that the decks' post steps run, the model bench with its fits and the GSM template, and the datasheet generator |
 | `tests/` | tcltest cases for the measurements, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review table, the design notes and the detcore layout plot with its generator |
+| `doc/` | the datasheet with its template and plots (generated by `scripts/datasheet.tcl`), the design review table, the design notes and the detcore layout plot with its generator |
