@@ -54,6 +54,8 @@ mismatch: all
 	$(SIM) startcal comparator --corner tt --samples 20 --out build/signoff/mismatch | tee build/runs/mismatch.txt
 
 check: all test
+	@mkdir -p build/signoff
+	tclsh scripts/datasheet.tcl revision $(CURDIR) > build/signoff/revision
 	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 	@echo "signoff/pending:"
