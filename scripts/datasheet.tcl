@@ -4,10 +4,7 @@ package require csv
 
 set scripts [file dirname [file normalize [info script]]]
 source [file join $scripts measure.tcl]
-
-namespace eval datasheet {
-    variable carrier 900e6
-}
+namespace eval datasheet {}
 
 proc datasheet::read_text {path} {
     if {![file readable $path]} {
@@ -188,7 +185,7 @@ proc datasheet::read_report {path} {
             }
         }
     }
-    return [list [dict get $report verdict] $status [dict get $report figures]]
+    return [list [dict get $report verdict] $status [dict get $report figures] $report]
 }
 
 # keyed lines of the pending list
@@ -243,13 +240,13 @@ proc datasheet::step_traces {path} {
     return $traces
 }
 
-# vctrl and the trim code from enable to a little after calibration ends
+# vctrl and the trim code from enable to a little after calibration ends, with the kept code
 proc datasheet::calibration_trace {path} {
     set rows [measure::read_table $path 13]
     set times [measure::column $rows 0]
     set enabled [measure::rise_time $times [measure::column $rows 1] 0.9]
     set done [measure::rise_time $times [measure::column $rows 2] 0.9]
-    set bits [lmap index {7 8 9 10 11 12} {measure::column $rows $index}]
+    set kept [measure::code_at $times [lmap index {7 8 9 10 11 12} {measure::column $rows $index}] $done]
     set points {}
     foreach row $rows {
         set t [lindex $row 0]
@@ -262,7 +259,7 @@ proc datasheet::calibration_trace {path} {
         }
         lappend points [list [expr {1e6 * ($t - $enabled)}] [lindex $row 5] $code]
     }
-    return [list [expr {1e6 * ($done - $enabled)}] $points]
+    return [list [expr {1e6 * ($done - $enabled)}] $kept $points]
 }
 
 proc datasheet::write_points {path points} {
@@ -304,20 +301,6 @@ proc datasheet::source_of {spec} {
 
 proc datasheet::sampled {spec} {
     return [expr {[dict exists $spec samples] && [dict get $spec samples] > 0}]
-}
-
-# one line of the characteristics: min, typ, max over the corners, or the statistic of a mismatch set
-proc datasheet::characteristic {spec entries status digits} {
-    lassign [summary $entries] least typical greatest
-    if {[sampled $spec]} {
-        set statistic [expr {[dict exists $spec statistic] ? [dict get $spec statistic] : "worst"}]
-        set typical [expr {$statistic eq "worst" ? "" : [lindex $status 2]}]
-        if {$statistic ne "worst"} {
-            set least ""
-            set greatest ""
-        }
-    }
-    lmap value [list $least $typical $greatest] {number $value $digits}
 }
 
 # the datasheet's lines: a group title, or a row with its parameter, conditions and decimals
@@ -588,7 +571,7 @@ proc datasheet::plot_steps {work png folders} {
 
 proc datasheet::plot_calibration {work png path} {
     variable terminal
-    lassign [calibration_trace $path] duration points
+    lassign [calibration_trace $path] duration kept points
     set data [file join $work calibration.dat]
     write_points $data $points
     set script [file join $work calibration.gp]
@@ -598,7 +581,7 @@ proc datasheet::plot_calibration {work png path} {
         "set xlabel 'time after EN (us)'" "set ylabel 'trim code'" "set yrange \[-2:65\]" "set ytics 16" \
         "plot '$data' using 1:3 with steps lc rgb '#d62728'" "unset multiplot"] \n]\n
     gnuplot $script
-    return $duration
+    return [list $duration $kept]
 }
 
 proc datasheet::plot_burst {work png path} {
@@ -630,7 +613,13 @@ proc datasheet::revision {root} {
 }
 
 proc datasheet::main {root run core_run out} {
-    variable colours
+    # make check writes the revision before the sign-off runs
+    set stamp [file join [file dirname $run] revision]
+    set revision [string trim [read_text $stamp]]
+    if {$revision eq "" || [file mtime $stamp] > [file mtime [file join $run report.json]]} {
+        error "datasheet: $stamp does not name the revision of the last sign-off run; run make check"
+    }
+
     set work [file join $root build datasheet]
     file mkdir $work [file join $out datasheet]
     set config [file join $root signoff andpowerloop.toml]
@@ -646,7 +635,7 @@ proc datasheet::main {root run core_run out} {
     set corners [lmap corner $corner_tables {dict get $corner name}]
     set values [read_values [file join $run spec values.csv]]
     lassign [read_report [file join $run report.json]] verdict status
-    lassign [read_report [file join $core_run report.json]] core_verdict core_status core_figures
+    lassign [read_report [file join $core_run report.json]] core_verdict - core_figures core_report
     set pending [read_pending [file join $root signoff pending]]
     set parts {}
 
@@ -664,10 +653,7 @@ proc datasheet::main {root run core_run out} {
     }
     plot_steps $work [file join $plots step.png] $steps
     set calibration [file join [run_folder $run startcal tt_sample_1] startcal.dat]
-    set duration [plot_calibration $work [file join $plots calibration.png] $calibration]
-    set rows [measure::read_table $calibration 13]
-    set kept [measure::code_at [measure::column $rows 0] [lmap index {7 8 9 10 11 12} {measure::column $rows $index}] \
-        [measure::rise_time [measure::column $rows 0] [measure::column $rows 2] 0.9]]
+    lassign [plot_calibration $work [file join $plots calibration.png] $calibration] duration kept
     dict set parts calibration [format "The integrator output vctrl and the trim code from EN to CALDONE, from the startcal bench at tt with mismatch sample 1 (extracted). CALDONE rises %.1f us after EN with code %d kept." $duration $kept]
     set model [run_folder $run model tt]
     plot_burst $work [file join $plots burst.png] [file join $model model_burst.dat]
@@ -682,8 +668,7 @@ proc datasheet::main {root run core_run out} {
     }
     set checks {}
     foreach name {drc lvs} {
-        set report [json::json2dict [read_text [file join $core_run report.json]]]
-        foreach item [dict get $report checks $name items] {
+        foreach item [dict get $core_report checks $name items] {
             lappend checks [list $name [dict get $item status] [dict get $item text]]
         }
     }
@@ -711,12 +696,6 @@ proc datasheet::main {root run core_run out} {
     }
     dict set parts unmet [join $open \n]
 
-    # make check writes the revision before the sign-off runs
-    set stamp [file join [file dirname $run] revision]
-    set revision [string trim [read_text $stamp]]
-    if {$revision eq "" || [file mtime $stamp] > [file mtime [file join $run report.json]]} {
-        error "datasheet: $stamp does not name the revision of the last sign-off run; run make check"
-    }
     set date [clock format [file mtime [file join $run report.json]] -format %Y-%m-%d -gmt 1]
     dict set parts generated "This file is generated by `make datasheet` (scripts/datasheet.tcl from doc/datasheet.md.in) from the sign-off run of $revision of $date, left in build/signoff. Every figure names its bench."
     write_text [file join $out datasheet.md] [fill [read_text [file join $root doc datasheet.md.in]] $parts]

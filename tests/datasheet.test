@@ -190,14 +190,14 @@ test steps-known {both steps, in order, with the level against the final value} 
     removeDirectory datasheet_steps
 } -result {{10 -0.41} {-7 0.00} {-10 0.41}}
 
-# EN at 1 us, the code rising by one each 32 us from 17 us, CALDONE at 209 us
+# EN at 1 us, the code rising by one each 32 us from 16 us to 38, CALDONE at 209 us
 proc calibration_record {path} {
     set rows {}
     for {set k 0} {$k <= 2200} {incr k} {
         set t [expr {$k * 0.1e-6}]
         set en [expr {$k >= 10 ? 1.8 : 0.0}]
         set caldone [expr {$k >= 2090 ? 1.8 : 0.0}]
-        set code [expr {$t < 17e-6 ? 32 : min(63, 32 + int(($t - 17e-6) / 32e-6))}]
+        set code [expr {$t < 16e-6 ? 32 : min(38, 32 + int(($t - 16e-6) / 32e-6))}]
         set bits [lmap shift {5 4 3 2 1 0} {expr {($code >> $shift) & 1 ? 1.8 : 0.0}}]
         lappend rows [concat $t $en $caldone 0 0 [expr {0.6 + 0.001 * $k}] 0 $bits]
     }
@@ -208,17 +208,17 @@ test calibration-known {duration from EN to CALDONE and the code along the searc
     set folder [makeDirectory datasheet_calibration]
     calibration_record [file join $folder startcal.dat]
 } -body {
-    lassign [datasheet::calibration_trace [file join $folder startcal.dat]] duration points
+    lassign [datasheet::calibration_trace [file join $folder startcal.dat]] duration kept points
     set codes [lmap at {0.5 20.5 100.5} {
         foreach point $points {
             if {[lindex $point 0] >= $at} break
         }
         lindex $point 2
     }]
-    list [format %.1f $duration] [format %.2f [lindex $points 0 0]] $codes
+    list [format %.1f $duration] $kept [format %.2f [lindex $points 0 0]] $codes
 } -cleanup {
     removeDirectory datasheet_calibration
-} -result {208.0 -0.95 {32 32 34}}
+} -result {208.0 38 -0.95 {32 32 34}}
 
 test calibration-missing {a run that wrote nothing fails} -body {
     datasheet::calibration_trace [file join $cases no_such_startcal.dat]
