@@ -163,7 +163,7 @@ proc datasheet::number {value digits} {
     return $text
 }
 
-# sign-off verdict and each spec item's status from a run's report
+# sign-off verdict, each spec item's status and the whole report of a run
 proc datasheet::read_report {path} {
     set report [json::json2dict [read_text $path]]
     foreach key {verdict checks} {
@@ -185,7 +185,7 @@ proc datasheet::read_report {path} {
             }
         }
     }
-    return [list [dict get $report verdict] $status [dict get $report figures] $report]
+    return [list [dict get $report verdict] $status $report]
 }
 
 # keyed lines of the pending list
@@ -230,7 +230,7 @@ proc datasheet::step_traces {path} {
     set traces {}
     foreach step [measure::set_steps [dict get $record times] [dict get $record vset] 0.5e-6] {
         lassign $step step_time end from_dbm to_dbm
-        set final [measure::dbm [measure::window_power [dict get $record series] [expr {$end - 0.3e-6}] $end]]
+        set final [measure::tail_dbm [dict get $record series] $end]
         set points [lmap point [measure::after_step [dict get $record series] $step_time $end] {
             lassign $point t level
             list [expr {1e6 * ($t - $step_time)}] [expr {$level - $final}]
@@ -253,11 +253,7 @@ proc datasheet::calibration_trace {path} {
         if {$t < $enabled - 2e-6 || $t > $done + 3e-6} {
             continue
         }
-        set code 0
-        foreach bit [lrange $row 7 12] {
-            set code [expr {2 * $code + ($bit > 0.9)}]
-        }
-        lappend points [list [expr {1e6 * ($t - $enabled)}] [lindex $row 5] $code]
+        lappend points [list [expr {1e6 * ($t - $enabled)}] [lindex $row 5] [measure::code_of [lrange $row 7 12]]]
     }
     return [list [expr {1e6 * ($done - $enabled)}] $kept $points]
 }
@@ -273,9 +269,13 @@ proc datasheet::gnuplot {script} {
     exec gnuplot $script 2>@1
 }
 
+proc datasheet::bench_of {spec} {
+    lindex [split [dict get $spec figure] .] 0
+}
+
 # the bench of a row and what it simulates
 proc datasheet::source_of {spec} {
-    set bench [lindex [split [dict get $spec figure] .] 0]
+    set bench [bench_of $spec]
     switch -- $bench {
         loop - step - maxout - startcal - detector - trimdac - startup {
             return "$bench, extracted"
@@ -433,7 +433,7 @@ proc datasheet::characteristics {specs values status corners} {
         lassign [characteristic $spec $entries $digits] least typical greatest where
         if {[sampled $spec]} {
             set conditions [joined $conditions $where]
-        } elseif {$where eq "tt" && [lindex [split [dict get $spec figure] .] 0] ni {logic flow}} {
+        } elseif {$where eq "tt" && [bench_of $spec] ni {logic flow}} {
             set conditions [joined $conditions "tt only"]
         }
         set stretch [expr {[dict exists $spec stretch] && [dict get $spec stretch] eq "true"}]
@@ -635,7 +635,8 @@ proc datasheet::main {root run core_run out} {
     set corners [lmap corner $corner_tables {dict get $corner name}]
     set values [read_values [file join $run spec values.csv]]
     lassign [read_report [file join $run report.json]] verdict status
-    lassign [read_report [file join $core_run report.json]] core_verdict - core_figures core_report
+    lassign [read_report [file join $core_run report.json]] core_verdict - core_report
+    set core_figures [dict get $core_report figures]
     set pending [read_pending [file join $root signoff pending]]
     set parts {}
 

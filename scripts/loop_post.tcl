@@ -34,7 +34,7 @@ measure::say pout_before_ramp_dbm [measure::dbm [measure::window_power $series $
 
 # output with TXEN low
 set end [lindex $times end]
-measure::say pout_txen_low_dbm [measure::dbm [measure::window_power $series [expr {$end - 0.3e-6}] $end]]
+measure::say pout_txen_low_dbm [measure::tail_dbm $series $end]
 
 # ramp-down through the TXEN falling edge: no rise over the level just before it
 set fall [measure::rise_time $times [lmap value $txen {expr {-$value}}] -0.9 $burst]

@@ -197,6 +197,11 @@ proc measure::window_power {series from to} {
     return [expr {$sum / $count}]
 }
 
+# level in dBm over the last 0.3 us before a time
+proc measure::tail_dbm {series end} {
+    return [dbm [window_power $series [expr {$end - 0.3e-6}] $end]]
+}
+
 # levels in dBm of the periods that end after the step, up to a limit
 proc measure::after_step {series step_time until} {
     set levels {}
@@ -551,9 +556,14 @@ proc measure::rise_time {times values level {after -1e300}} {
 
 # logic levels of bit columns as a number, most significant first
 proc measure::code_at {times bit_columns at} {
+    return [code_of [lmap bits $bit_columns {sample_at $times $bits $at}]]
+}
+
+# logic levels as a number, most significant first
+proc measure::code_of {levels} {
     set code 0
-    foreach bits $bit_columns {
-        set code [expr {2 * $code + ([sample_at $times $bits $at] > 0.9)}]
+    foreach level $levels {
+        set code [expr {2 * $code + ($level > 0.9)}]
     }
     return $code
 }

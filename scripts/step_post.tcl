@@ -15,7 +15,7 @@ foreach step [measure::set_steps $times $vset 0.5e-6] {
     } else {
         continue
     }
-    set final [measure::dbm [measure::window_power $series [expr {$end - 0.3e-6}] $end]]
+    set final [measure::tail_dbm $series $end]
     set direction [expr {$to_dbm > $from_dbm ? 1 : -1}]
     measure::say settle_${suffix}_us [expr {1e6 * [measure::settle_time $series $step_time $final 0.5 $end]}]
     measure::say overshoot_${suffix}_db [measure::overshoot $series $step_time $final $direction $end]

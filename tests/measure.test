@@ -357,4 +357,12 @@ test burst-record-columns {a file with fewer columns than names fails} -setup {
     removeFile burst.dat
 } -returnCodes error -match glob -result {*columns*}
 
+test code-of-order {logic levels read most significant first, with 0.9 V as the threshold} -body {
+    list [measure::code_of {1.8 0.0 1.8}] [measure::code_of {0.0 1.8}] [measure::code_of {1.8 0.0}] [measure::code_of {0.91 0.89}]
+} -result {5 1 2 2}
+
+test code-at-known {bits sampled between points} -body {
+    measure::code_at {0 1 2} {{0 0 1.8} {0 1.8 1.8} {1.8 1.8 0}} 1.25
+} -result 3
+
 cleanupTests
