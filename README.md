@@ -35,7 +35,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the ports, the operat
 
 Corners are tt (3.6 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_cold (4.2 V, -40 C), with the high passive corners at ss and the low ones at ff. Rows with a mismatch set run 20 fixed-seed samples at tt. "Extracted" means that detcore is the extraction of its layout and every other block its schematic, as in every bench of the whole circuit. The full list of what is not met or not built is `signoff/pending`.
 
-The committed datasheet is from the clean-clone CI run of commit 5fb8034 (`bash .ci/run`, 45 min 26 s of wall time on 8 cores), which ended with `SIGNOFF PASS detcore` and `SIGNOFF PASS andpowerloop`. Its figures are the same as those of the runs of 79ba9f4, 1de03bd and fd11e1e. The third harmonic misses its stretch limit at ff_cold (-22.0 dBc), and every other row is met.
+The committed datasheet is from the clean-clone CI run of commit ce4d71c (`bash .ci/run`, 50 min 56 s of wall time and 228 min 57 s of CPU time on 8 cores), which ended with `SIGNOFF PASS detcore` and `SIGNOFF PASS andpowerloop`. Its figures are the same as those of the runs of 5fb8034, 79ba9f4, 1de03bd and fd11e1e. The third harmonic misses its stretch limit at ff_cold (-22.0 dBc), and every other row is met.
 
 The step and maxout benches run the core of the circuit without the logic, with the logic's levels after calibration held by the bench and the trim at its reset code (design note on CI over its CPU budget). Maxout starts with the integrator at its rail and the set level above full scale (design note on the full-scale reading). The loop and startcal benches run the logic through d_cosim. The loop's small-step runs (extracted, on an earlier bench) gave a crossover of 0.87 MHz at -10 dBm at ss_hot and 3.33 MHz with 70 degrees of equivalent phase margin at +10 dBm at ff_cold.
 
@@ -101,7 +101,7 @@ Six GSM bursts follow in the model, at +10, 0 and -10 dBm with the offset at +0.
 
 The datasheet holds the model's figures from the run that made it: its levels beside the transistors', the largest difference in the step, and each burst's margin. A `signoff sim` run of the bench took 6.2 CPU-minutes on a lightly loaded machine and 9.3 on a loaded one, of which the transistor run took 3.5 minutes, the six modelled bursts 70 s and the block simulations 85 s on the lightly loaded machine.
 
-In the run of 5fb8034 (model bench at tt, detcore extracted), agree_db is 0.118 dB and mask_margin_db 1.00 dB. The smallest margin of every burst is that to the +1 and -1 dB lines of the useful part, because the modelled level is flat there. Outside the useful part the smallest margin is 2.27 dB, at 18 us before it with +0.5 mV, where the offset holds the output at -19.3 dBm against the -17 dBm floor. With -0.5 mV it is 4.00 dB, on the +4 dB line. The model's output with TXEN low is -58.4 dBm, the level 220 ns after fwd_en falls. The output then settles lower (-70.9 dBm from the operating point of the transistor run, in the run of fd11e1e). The model has no start-up delay of the forward path from zero current (design note on the forward law and the start from zero current).
+In the run of ce4d71c (model bench at tt, detcore extracted), agree_db is 0.118 dB and mask_margin_db 1.00 dB. The smallest margin of every burst is that to the +1 and -1 dB lines of the useful part, because the modelled level is flat there. Outside the useful part the smallest margin is 2.27 dB, at 18 us before it with +0.5 mV, where the offset holds the output at -19.3 dBm against the -17 dBm floor. With -0.5 mV it is 4.00 dB, on the +4 dB line. The model's output with TXEN low is -58.4 dBm, the level 220 ns after fwd_en falls. The output then settles lower (-70.9 dBm from the operating point of the transistor run, in the run of fd11e1e). The model has no start-up delay of the forward path from zero current (design note on the forward law and the start from zero current).
 
 ## Building and running
 
