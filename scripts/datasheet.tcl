@@ -316,6 +316,7 @@ namespace eval datasheet {
         {level_error_m10 {level error} {-10 dBm, after calibration} 2}
         {level_error_m15 {level error} {-15 dBm, after calibration} 2}
         {function_corners {worst level error} {+10, 0 and -10 dBm} 2}
+        {level_window_drift {level drift across a reading window} {first and last 0.1 us, every level} 3}
         {total_power {total power, VBAT and VDD} {+10 dBm} 1}
         {{Loop dynamics}}
         {step_max_settle {settling to 0.5 dB} {3 dB step to +10 dBm} 2}

@@ -465,6 +465,13 @@ proc measure::level_errors {series times vset enabled names window {min_length 0
     return $result
 }
 
+# change of level in dB from the first to the last edge of a window
+proc measure::window_drift {series from to edge} {
+    set first [window_power $series $from [expr {$from + $edge}]]
+    set last [window_power $series [expr {$to - $edge}] $to]
+    return [expr {[dbm $last] - [dbm $first]}]
+}
+
 # linear interpolation of a sampled value
 proc measure::sample_at {times values at} {
     set count [llength $times]

@@ -37,8 +37,13 @@ proc loop_record {folder levels {bump 1.0} {ripple 0.0}} {
         set amplitude 0.001
         foreach {start end volts error_db} $levels {
             if {$t >= $start && $t < $end} {
+                lassign $error_db first last
+                if {$last eq ""} {
+                    set last $first
+                }
+                set error_now [expr {$first + ($last - $first) * ($t - $start) / ($end - $start)}]
                 set vset $volts
-                set amplitude [expr {$volts * pow(10, $error_db / 20.0)}]
+                set amplitude [expr {$volts * pow(10, $error_now / 20.0)}]
             }
         }
         if {$t >= 3.36e-6 && $t < 3.4e-6} {
@@ -61,10 +66,20 @@ test loop-known {level errors, worst, power, drift and TXEN-low output of a know
     list [figure $figures err_p10_db] [figure $figures err_0_db] [figure $figures err_m10_db] [figure $figures err_m15_db] \
         [figure $figures worst_err_db] [figure $figures power_p10_mw 1] [figure $figures drift_fall_above_v_per_us 1] \
         [figure $figures pout_txen_low_dbm 0] [figure $figures pout_before_ramp_dbm 0] \
-        [figure $figures burst_edge_rise_db]
+        [figure $figures burst_edge_rise_db] [figure $figures level_window_drift_db]
 } -cleanup {
     removeDirectory loop_known
-} -result {0.30 -0.20 -0.70 1.10 0.70 60.0 2.0 -50 -50 0.00}
+} -result {0.30 -0.20 -0.70 1.10 0.70 60.0 2.0 -50 -50 0.00 0.00}
+
+test loop-window-drift {a level still falling by 1 dB/us drifts 0.2 dB across its window} -setup {
+    set folder [makeDirectory loop_drift]
+    loop_record $folder {0.5e-6 1.2e-6 1.0 0.3 1.2e-6 1.9e-6 0.31623 -0.2 1.9e-6 2.6e-6 0.1 -0.7 2.6e-6 3.3e-6 0.056234 {1.8 1.1}}
+} -body {
+    set figures [run_post loop_post.tcl $folder]
+    list [figure $figures level_window_drift_db 3] [figure $figures err_m15_db]
+} -cleanup {
+    removeDirectory loop_drift
+} -result {0.200 1.25}
 
 test loop-edge-bump {a doubling of the output just after TXEN falls reads 6 dB} -setup {
     set folder [makeDirectory loop_bump]
