@@ -167,8 +167,15 @@ dict set parameters GAIN_LOW $gain_low
 dict set parameters GAIN_MID [expr {$slope(mid) / ($input(mid) + $amplifier_offset)}]
 dict set parameters GAIN_TOP [expr {$slope(top) / ($input(top) + $amplifier_offset)}]
 
-# range thresholds and rails of the integrator
-run_deck ranges {ranges.dat rails.dat}
+# range thresholds and rails of the integrator, about the front end's operating point
+set operating {}
+foreach {token name} {@IBAMP@ ibamp_a @VCM@ vcm_v @PARK@ park_v @VDET@ vdet_v @VREP@ vrep_v} {
+    lappend operating $token [format %.6g [log_value $text $name]]
+}
+if {[dict get $operating @IBAMP@] <= 0} {
+    error "model: the error amplifier draws no bias current at the operating point"
+}
+run_deck ranges {ranges.dat rails.dat} $operating
 set rows [table ranges.dat 4]
 set ws [measure::column $rows 1]
 dict set parameters RANGE_LOW_V [fit::crossing $ws [measure::column $rows 2] [expr {$env(SIGNOFF_VDD) / 2}]]
@@ -414,6 +421,7 @@ dict for {name value} $parameters {
     puts [format "  %-16s %.6g" $name $value]
 }
 puts [format "  %-16s %.6g" offset_v $offset]
+puts "front end operating point: [join [lmap {token value} $operating {format "%s %s" [string tolower [string trim $token @]] $value}] {, }]"
 puts "  forward law (A, V): [join [lmap point $forward_law {format %.3g/%.3g {*}$point}]]"
 foreach {name from to} $windows {
     puts [format "level at %s dBm: model %.3f dBm, transistors %.3f dBm" [string map {p + m -} $name] $model_level($name) $transistor_level($name)]

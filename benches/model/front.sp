@@ -30,7 +30,8 @@ xsetdet vsetp vsetn vcm halfdet set_level
 xsetamp asetp asetn vcm halfamp set_level
 
 xdet vdd 0 rfout vsetp vsetn vcm vdet vrep ibdet t0 t1 t2 t3 t4 t5 half detcore
-xamp vdd 0 vdet vrep vctrl vref rst park vth ibamp asetp asetn erramp
+xamp vdd 0 vdet vrep vctrl vref rst park vth ibamp_amp asetp asetn erramp
+vibamp ibamp_amp ibamp 0
 xcmp vdd 0 vctrl vref strobe cmp comparator
 xdist vbat vdd 0 vctrl fwd_en iref ibdet ibamp vth ictla ictlb ibiasa ibiasb off distributor
 rctla ictla 0 1meg
@@ -45,6 +46,10 @@ op
 let offset = v(vdet) - v(vrep)
 echo "model: park_v = $&v(vth)"
 echo "model: detector_offset_v = $&offset"
+echo "model: ibamp_a = $&i(vibamp)"
+echo "model: vcm_v = $&v(vcm)"
+echo "model: vdet_v = $&v(vdet)"
+echo "model: vrep_v = $&v(vrep)"
 
 * the integrator is parked through the sweep, so every point has an operating point
 dc vsetdet 0 0.65 0.05

@@ -5,17 +5,18 @@ andpowerloop model: integrator range thresholds and output rails
 .options klu
 
 vddsrc vdd 0 {vdd}
-ibamp ibamp 0 10u
-vcm vcm 0 0.6
-vpark vpark 0 0.5
+* bias, common mode, park level and quiescent detector outputs from the front end's operating point
+ibamp ibamp 0 @IBAMP@
+vcm vcm 0 @VCM@
+vpark vpark 0 @PARK@
 
 * the integrator is held in reset for the sweep, then driven into each rail by 200 mV
 vhalf half 0 0
 xset vsetp vsetn vcm half set_level
 vrst rst 0 pwl(0 {vdd} 10n {vdd} 12n 0)
 vpk park 0 0
-vdet vdet 0 pwl(0 1.445 12n 1.445 14n 1.545 500n 1.545 502n 1.345)
-vrep vrep 0 pwl(0 1.445 12n 1.445 14n 1.345 500n 1.345 502n 1.545)
+vdet vdet 0 pwl(0 @VDET@ 12n @VDET@ 14n {@VDET@ + 0.1} 500n {@VDET@ + 0.1} 502n {@VDET@ - 0.1})
+vrep vrep 0 pwl(0 @VREP@ 12n @VREP@ 14n {@VREP@ - 0.1} 500n {@VREP@ - 0.1} 502n {@VREP@ + 0.1})
 xamp vdd 0 vdet vrep vctrl vref rst park vpark ibamp vsetp vsetn erramp
 xcmp vdd 0 vctrl vref 0 cmp comparator
 
