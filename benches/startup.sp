@@ -63,9 +63,13 @@ xdriva vbat 0 rfinp rfinn gpa gna off dpa dna driver
 xdrivb vbat 0 rfinp rfinn gpb gnb off dpb dnb driver
 xcomb vbat 0 dpa dna dpb dnb rfout combiner
 
+* a copy of the bias resistor RS with 1 V across gives its value at the corner
+vrsense rsense 0 1
+xrsense rsense 0 0 sky130_fd_pr__res_high_po W=1.41 L=90 mult=1 m=1
+
 .options num_threads=1
 .control
-save v(vdd) v(xdet.xdet.ns) v(qabove) v(qbelow) v(gpa) v(gna) v(gpb) v(gnb)
+save v(vdd) v(xdet.xdet.ns) i(vrsense) v(qabove) v(qbelow) v(gpa) v(gna) v(gpb) v(gnb)
 tran 10n 12.5u 0 20n uic
 set tranplot = $curplot
 let last = length(v(vdd)) - 1
@@ -77,9 +81,14 @@ let bias_op = v(xdet.xdet.ns)
 set bias_op = "$&bias_op"
 setplot $tranplot
 
-* constant-gm bias: current through its source resistor
+* constant-gm bias: current through its source resistor, against the operating point and against
+* its 3.5 uA design value, so that a bias stuck at zero in both fails
 let ratio = bias_end / $bias_op
 echo "bias_ratio = $&ratio"
+let bias_ua = 1e6 * bias_end * abs(i(vrsense)[last])
+echo "bias_ua = $&bias_ua"
+let design_ratio = bias_ua / 3.5
+echo "bias_design_ratio = $&design_ratio"
 let error = abs(v(xdet.xdet.ns) / $bias_op - 1)
 if error[last] < 0.1
   meas tran tsettle when error=0.1 cross=last

@@ -344,6 +344,7 @@ namespace eval datasheet {
         {forward_recovery {forward path recovery} {fwd_en rising, 10 uA control} 1}
         {{Start-up from zero supplies}}
         {startup_bias {detector bias at the end over its operating point} {} 3}
+        {startup_bias_design {detector bias at the end over its 3.5 uA design value} {} 2}
         {startup_bias_time {detector bias settling} {3 us VDD ramp} 2}
         {startup_comparator {wrong first decisions} {20 mV either side} 0}
         {startup_driver_gate {driver gate peak} {VBAT before VDD} 0}
