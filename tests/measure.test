@@ -357,6 +357,50 @@ test burst-record-columns {a file with fewer columns than names fails} -setup {
     removeFile burst.dat
 } -returnCodes error -match glob -result {*columns*}
 
+# held set levels at +10 dBm from 0.2 to 1 us and -10 dBm from 1 to 1.8 us, on a 1 ns grid, with
+# the output level error ramped linearly over each hold from its first to its last value in dB
+proc ramped_holds {high low} {
+    set times {}
+    set vset {}
+    set enabled {}
+    set series {}
+    for {set i 0} {$i <= 2000} {incr i} {
+        set t [expr {$i * 1e-9}]
+        lappend times $t
+        lappend vset [expr {$t >= 0.2e-6 && $t < 1.0e-6 ? 1.0 : ($t >= 1.0e-6 && $t < 1.8e-6 ? 0.1 : 0.0)}]
+        lappend enabled [expr {$t >= 0.1e-6 && $t < 1.9e-6 ? 1.8 : 0.0}]
+        if {$i == 0} {
+            continue
+        }
+        set middle [expr {$t - 0.5e-9}]
+        set level -30.0
+        foreach {start end nominal ramp} [list 0.2e-6 1.0e-6 10.0 $high 1.0e-6 1.8e-6 -10.0 $low] {
+            if {$middle >= $start && $middle < $end} {
+                lassign $ramp first last
+                set level [expr {$nominal + $first + ($last - $first) * ($middle - $start) / ($end - $start)}]
+            }
+        }
+        lappend series [list $t [expr {1e-3 * pow(10, $level / 10.0)}] [expr {$t - 1e-9}]]
+    }
+    return [list $series $times $vset $enabled]
+}
+
+test level-errors-window {each level error is read over the last window of its hold} -body {
+    lassign [ramped_holds {1.26 0.3} {-0.8 0.0}] series times vset enabled
+    set errors [measure::level_errors $series $times $vset $enabled {high 10 low -10} 0.3e-6]
+    # the last 0.3 us of each hold sit at 0.48 and -0.15 dB on average; the first 0.3 us at 1.08 and -0.65 dB
+    lmap name {high low} {
+        lassign [dict get $errors $name] error from to
+        list [format %.2f $error] [format %.2f [expr {1e6 * $from}]] [format %.2f [expr {1e6 * $to}]]
+    }
+} -result {{0.48 0.70 1.00} {-0.15 1.50 1.80}}
+
+test level-errors-disabled {a hold with TXEN low has no level error} -body {
+    lassign [ramped_holds {0.3 0.3} {0.0 0.0}] series times vset enabled
+    set enabled [lmap t $times {expr {$t >= 0.1e-6 && $t < 0.95e-6 ? 1.8 : 0.0}}]
+    dict keys [measure::level_errors $series $times $vset $enabled {high 10 low -10} 0.3e-6]
+} -result high
+
 test code-of-order {logic levels read most significant first, with 0.9 V as the threshold} -body {
     list [measure::code_of {1.8 0.0 1.8}] [measure::code_of {0.0 1.8}] [measure::code_of {1.8 0.0}] [measure::code_of {0.91 0.89}]
 } -result {5 1 2 2}

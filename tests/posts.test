@@ -3,6 +3,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set pi [expr {acos(-1)}]
+set cases [file join $root tests cases]
 
 proc run_post {script folder} {
     set output [exec tclsh [file join $::root scripts $script] $folder 2>@1]
@@ -118,14 +119,6 @@ test loop-missing-level {a record without the -10 dBm level fails} -setup {
     removeDirectory loop_missing
 } -returnCodes error -match glob -result {*-10 dBm*}
 
-test loop-no-file {a run that wrote nothing fails} -setup {
-    set folder [makeDirectory loop_empty]
-} -body {
-    run_post loop_post.tcl $folder
-} -cleanup {
-    removeDirectory loop_empty
-} -returnCodes error -match glob -result {*no file*}
-
 # level in dB against time from each step: first order up, damped ring down
 proc step_level {t} {
     set tau_up 80e-9
@@ -145,10 +138,10 @@ proc step_level {t} {
     }
 }
 
-proc step_record {folder} {
+proc step_record {folder {end 4.3e-6}} {
     set rows {}
     set step [expr {1.0 / 900e6 / 16}]
-    for {set t 0.0} {$t <= 4.3e-6} {set t [expr {$t + $step}]} {
+    for {set t 0.0} {$t <= $end} {set t [expr {$t + $step}]} {
         set level [step_level $t]
         if {$level eq ""} {
             set vset 0.0
@@ -174,6 +167,81 @@ test step-known {settling and overshoot of a known rise and a known ringing fall
 } -cleanup {
     removeDirectory step_known
 } -result {1 0.00 1 0.49}
+
+test step-missing-min {a record that ends before the fall to -10 dBm fails} -setup {
+    set folder [makeDirectory step_missing]
+    step_record $folder 3.2e-6
+} -body {
+    run_post step_post.tcl $folder
+} -cleanup {
+    removeDirectory step_missing
+} -returnCodes error -match glob -result {*no step ending at the min level*}
+
+# step response with time constant tau, first order for ring 0, otherwise 1 - exp(-x) cos(ring x)
+proc settling {t tau ring} {
+    set x [expr {$t / $tau}]
+    return [expr {1 - exp(-$x) * cos($ring * $x)}]
+}
+
+# small set steps of 0.5 dB from -10 and from +9.5 dBm, each amplitude response given as {tau ring};
+# every hold starts one point after an RF period boundary, so the point before the step stays in the old hold
+proc smallstep_record {folder {low {80e-9 0}} {high {80e-9 2}} {end 2.9e-6}} {
+    set holds {0.3e-6 0.1 0.8e-6 0.105925 1.6e-6 0.944061 2.1e-6 1.0}
+    set rows {}
+    set step [expr {1.0 / 900e6 / 16}]
+    for {set i 0} {$i * $step <= $end} {incr i} {
+        set t [expr {$i * $step}]
+        set vset 0.0
+        set previous 0.0
+        foreach {start volts} $holds {
+            if {$t > $start + 0.5 * $step} {
+                set from $previous
+                set vset $volts
+                set since [expr {$t - $start}]
+            }
+            set previous $volts
+        }
+        set amplitude [expr {$vset > 0 ? $vset : 0.001}]
+        if {$vset == 0.105925} {
+            set amplitude [expr {$from + ($vset - $from) * [settling $since {*}$low]}]
+        } elseif {$vset == 1.0} {
+            set amplitude [expr {$from + ($vset - $from) * [settling $since {*}$high]}]
+        }
+        set txen [expr {$t >= 0.2e-6 ? 1.8 : 0.0}]
+        lappend rows [list $t [expr {$amplitude * sin(2 * $::pi * 900e6 * $t)}] $vset $txen]
+    }
+    write_rows [file join $folder smallstep.dat] "time v(rfout) vset v(txen)" $rows
+}
+
+# rise time to 63% read back from a crossover figure
+proc crossing_ns {crossover_mhz} {
+    expr {1e3 / (2 * $::pi * $crossover_mhz)}
+}
+
+test smallstep-known {crossover, overshoot and phase margin of a first-order and a ringing small step} -setup {
+    set folder [makeDirectory smallstep_known]
+    smallstep_record $folder
+} -body {
+    set figures [run_post smallstep_post.tcl $folder]
+    # 63% is reached at 80 ns for the first order and at 0.4705 tau = 37.64 ns for the ring, and is read
+    # at the end of the RF period whose mean passes it, 0.55 to 1.67 ns later;
+    # the first order reads a little under 76.3 degrees because its level still rises in the final window
+    list [expr {abs([crossing_ns [dict get $figures crossover_m10_mhz]] - 81.1) < 0.6}] \
+        [figure $figures overshoot_m10_pct 1] [expr {abs([dict get $figures pm_m10_deg] - 76.3) < 2.0}] \
+        [expr {abs([crossing_ns [dict get $figures crossover_p10_mhz]] - 38.75) < 0.6}] \
+        [figure $figures overshoot_p10_pct 1] [figure $figures pm_p10_deg 0]
+} -cleanup {
+    removeDirectory smallstep_known
+} -result {1 0.0 1 1 23.4 45}
+
+test smallstep-missing-high {a record that ends before the step from +9.5 dBm fails} -setup {
+    set folder [makeDirectory smallstep_missing]
+    smallstep_record $folder {80e-9 0} {80e-9 2} 1.6e-6
+} -body {
+    run_post smallstep_post.tcl $folder
+} -cleanup {
+    removeDirectory smallstep_missing
+} -returnCodes error -match glob -result {*no small step at the p10 end*}
 
 proc startcal_record {folder kept {before 3.9e-3}} {
     # total loop offset before - 0.4 mV (code - 31.5), of which 1.5 mV is the amplifier's
@@ -283,22 +351,21 @@ test trimdac-known {step of a known sweep on both loads} -setup {
     removeDirectory trimdac_known
 } -result 0.400
 
-# replica gate bias with a first-order step at 450 ns, a ringing one at 850 ns, and the output at three levels
-# the large step between them comes after the window that ends the first
-proc biasgen_record {folder} {
+# replica gate bias with a 10 mV step at 450 ns and a 20 mV step at 850 ns, each given as {tau ring},
+# and the output at three levels; the large step between them comes after the window that ends the first
+proc biasgen_record {folder {low {10e-9 0}} {high {5e-9 1}}} {
     set rows {}
     set step [expr {1.0 / 900e6 / 32}]
     for {set t 0.0} {$t <= 1450e-9} {set t [expr {$t + $step}]} {
         set bias 1.0
         if {$t > 450e-9} {
-            set bias [expr {1.0 + 0.01 * (1 - exp(-($t - 450e-9) / 10e-9))}]
+            set bias [expr {1.0 + 0.01 * [settling [expr {$t - 450e-9}] {*}$low]}]
         }
         if {$t > 655e-9} {
             set bias 1.2
         }
         if {$t > 850e-9} {
-            set x [expr {($t - 850e-9) / 5e-9}]
-            set bias [expr {1.2 + 0.02 * (1 - exp(-$x) * cos($x))}]
+            set bias [expr {1.2 + 0.02 * [settling [expr {$t - 850e-9}] {*}$high]}]
         }
         set amplitude [expr {$t < 650e-9 ? 0.1 : ($t < 1000e-9 ? 1.0 : 0.001)}]
         if {$t > 1252e-9} {
@@ -311,18 +378,46 @@ proc biasgen_record {folder} {
     write_rows [file join $folder biasgen.dat] "time v(rfout) v(xbiasa.grp) v(xbiasa.grn) v(gpa)" $rows
 }
 
-test biasgen-known {overshoot, bandwidth and output levels of a known record} -setup {
+test biasgen-known {overshoot, bandwidth, output levels and recovery of a known record} -setup {
     set folder [makeDirectory biasgen_known]
     biasgen_record $folder
 } -body {
     set figures [run_post biasgen_post.tcl $folder]
     # 10-90% of a 10 ns first order is 22.0 ns, so 15.9 MHz; 1 - exp(-x) cos(x) peaks 6.7% high
+    # recovery: 0.3 V less 1 dB is reached 10 ns ln(0.299 / (0.3 - 0.2674)) = 22.2 ns after 1252 ns,
+    # so 23.2 ns from 1251 ns, read at the end of the RF period it falls in
     list [figure $figures bandwidth_lo_mhz 1] [figure $figures overshoot_lo_pct 1] \
         [figure $figures overshoot_hi_pct 1] [figure $figures overshoot_pct 1] \
-        [figure $figures pout_lo_dbm 0] [figure $figures pout_hi_dbm 0] [figure $figures pout_off_dbm 0]
+        [figure $figures bandwidth_mhz 1] \
+        [figure $figures pout_lo_dbm 0] [figure $figures pout_hi_dbm 0] [figure $figures pout_off_dbm 0] \
+        [expr {abs([dict get $figures recovery_ns] - 23.8) < 0.6}]
 } -cleanup {
     removeDirectory biasgen_known
-} -result {15.9 0.0 6.7 6.7 -10 10 -50}
+} -result {15.9 0.0 6.7 6.7 15.9 -10 10 -50 1}
+
+# 1 - exp(-x) cos(2x) peaks 23.4% high and rises 10-90% in 0.596 tau, so 39.1 MHz at 15 ns;
+# 1 - exp(-x) cos(x) takes 1.124 tau, so 62.3 MHz at 5 ns
+test biasgen-worse-low {the larger overshoot and the slower rise come from the first step} -setup {
+    set folder [makeDirectory biasgen_worse_low]
+    biasgen_record $folder {15e-9 2} {5e-9 1}
+} -body {
+    set figures [run_post biasgen_post.tcl $folder]
+    list [figure $figures overshoot_lo_pct 1] [figure $figures overshoot_hi_pct 1] [figure $figures overshoot_pct 1] \
+        [figure $figures bandwidth_lo_mhz 0] [figure $figures bandwidth_hi_mhz 0] [figure $figures bandwidth_mhz 0]
+} -cleanup {
+    removeDirectory biasgen_worse_low
+} -result {23.4 6.7 23.4 39 62 39}
+
+test biasgen-worse-high {the larger overshoot and the slower rise come from the second step} -setup {
+    set folder [makeDirectory biasgen_worse_high]
+    biasgen_record $folder {5e-9 1} {15e-9 2}
+} -body {
+    set figures [run_post biasgen_post.tcl $folder]
+    list [figure $figures overshoot_lo_pct 1] [figure $figures overshoot_hi_pct 1] [figure $figures overshoot_pct 1] \
+        [figure $figures bandwidth_lo_mhz 0] [figure $figures bandwidth_hi_mhz 0] [figure $figures bandwidth_mhz 0]
+} -cleanup {
+    removeDirectory biasgen_worse_high
+} -result {6.7 23.4 23.4 62 39 39}
 
 test biasgen-no-step {a bias that never moves fails} -setup {
     set folder [makeDirectory biasgen_still]
@@ -336,5 +431,43 @@ test biasgen-no-step {a bias that never moves fails} -setup {
 } -cleanup {
     removeDirectory biasgen_still
 } -returnCodes error -match glob -result {*moved the bias by only*}
+
+# inputs that must stop every bench's script: no record, a header alone, a garbled record
+foreach bench {loop step smallstep biasgen maxout startcal trimdac} {
+    test $bench-no-file "a $bench run that wrote nothing fails" -setup {
+        set folder [makeDirectory ${bench}_empty]
+    } -body {
+        run_post ${bench}_post.tcl $folder
+    } -cleanup {
+        removeDirectory ${bench}_empty
+    } -returnCodes error -match glob -result {*no file*}
+
+    test $bench-header-only "a $bench record with a header and no rows fails" -setup {
+        set folder [makeDirectory ${bench}_header]
+        file copy [file join $cases header_only.dat] [file join $folder $bench.dat]
+    } -body {
+        run_post ${bench}_post.tcl $folder
+    } -cleanup {
+        removeDirectory ${bench}_header
+    } -returnCodes error -match glob -result {*holds no data*}
+
+    test $bench-garbled "a garbled $bench record fails" -setup {
+        set folder [makeDirectory ${bench}_garbled]
+        file copy [file join $cases garbled.dat] [file join $folder $bench.dat]
+    } -body {
+        run_post ${bench}_post.tcl $folder
+    } -cleanup {
+        removeDirectory ${bench}_garbled
+    } -returnCodes error -match regexp -result {unreadable number|a line of \d+ columns}
+}
+
+test maxout-no-drain {a record without drain-source columns fails} -setup {
+    set folder [makeDirectory maxout_no_drain]
+    file copy [file join $cases rfout_only.dat] [file join $folder maxout.dat]
+} -body {
+    run_post maxout_post.tcl $folder
+} -cleanup {
+    removeDirectory maxout_no_drain
+} -returnCodes error -match glob -result {*no drain-source column*}
 
 cleanupTests
