@@ -21,3 +21,12 @@ set_input_delay -min 0.0 -clock clk [get_ports cmp]
 # 20 ns for the gates that follow en, txen and the override
 set_output_delay -max [expr {$period / 2 - 20.0}] -clock clk [all_outputs]
 set_output_delay -min 0.0 -clock clk [all_outputs]
+
+# The arming latch opens while TXEN or EN is low and has no clock, so STA leaves its input
+# untimed. CALDONE must pass it within half a clock, before TXEN can rise on the falling edge.
+# Its output changes only while TXEN is low, which holds fwd_en off by itself, or as EN falls.
+set arming [get_pins {armed*/D}]
+if {[llength $arming] != 1} {
+    error "cal_sar.sdc: no single input pin of the arming latch"
+}
+set_max_delay [expr {$period / 2}] -to $arming

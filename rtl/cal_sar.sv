@@ -26,6 +26,7 @@ module cal_sar (
   logic [2:0] bit_index, bit_index_next;
   logic [5:0] code, code_next;
   logic       reset_slot;
+  logic       armed;
 
   // next state
   always_comb begin
@@ -82,8 +83,13 @@ module cal_sar (
   assign rst_int = !en || reset_slot;
 
   // burst control runs without the clock once the code is kept
-  assign fwd_en = caldone && txen;
-  assign park   = caldone && !txen;
+  // The arming latch opens on TXEN low or EN low only. CALDONE stays out of its gate, so that
+  // CALDONE rising with TXEN high cannot race the gate closing and arm the burst.
+  always_latch
+    if (!txen || !en) armed <= caldone;
+
+  assign fwd_en = armed && txen;
+  assign park   = caldone && !fwd_en;
 
   assign trim = trimovr ? trimin : code;
 

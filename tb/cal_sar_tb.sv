@@ -31,6 +31,12 @@ module cal_sar_tb;
   int failures = 0;
   int checks = 0;
 
+  // park and fwd_en while no burst is armed
+  bit unarmed = 1'b0;
+  bit unarmed_ok = 1'b1;
+  always @(park or fwd_en or unarmed)
+    if (unarmed && (park !== 1'b1 || fwd_en !== 1'b0)) unarmed_ok = 1'b0;
+
   task automatic check(input bit ok, input string what);
     checks++;
     if (!ok) begin
@@ -208,6 +214,47 @@ module cal_sar_tb;
     check_disabled("EN dropped in a burst, clock stopped");
     check(park === 1'b0, "EN dropped in a burst, clock stopped: integrator parked instead of reset");
     txen = 1'b0;
+    start_clock();
+
+    // TXEN high across CALDONE: parked until TXEN falls and rises again
+    fork
+      calibrate(13.4 * STEP_V, COMPARATOR_OFFSET_V, "TXEN high across CALDONE", reference);
+      begin
+        repeat (150) @(negedge clk);
+        txen = 1'b1;
+        @(posedge caldone);
+        unarmed = 1'b1;
+      end
+    join
+    check(reference == expected_code(13.4 * STEP_V),
+          $sformatf("TXEN high across CALDONE: kept code %0d, %0d expected",
+                    reference, expected_code(13.4 * STEP_V)));
+    repeat (20) @(negedge clk);
+    check(park === 1'b1 && fwd_en === 1'b0,
+          $sformatf("TXEN high across CALDONE, 20 clocks on: park %b, fwd_en %b", park, fwd_en));
+    stop_clock();
+    #(PERIOD_NS * 577);
+    check(park === 1'b1 && fwd_en === 1'b0,
+          $sformatf("TXEN high across CALDONE, clock stopped: park %b, fwd_en %b", park, fwd_en));
+    txen = 1'b0;
+    #10;
+    check(park === 1'b1 && fwd_en === 1'b0 && rst_int === 1'b0,
+          $sformatf("TXEN fall after CALDONE: park %b, fwd_en %b, rst_int %b", park, fwd_en, rst_int));
+    #(PERIOD_NS * 4039);
+    unarmed = 1'b0;
+    check(unarmed_ok, "TXEN high across CALDONE: park fell or fwd_en rose before the next TXEN rise");
+
+    txen = 1'b1;
+    #10;
+    check(fwd_en === 1'b1 && park === 1'b0 && rst_int === 1'b0,
+          $sformatf("first burst after CALDONE: fwd_en %b, park %b, rst_int %b", fwd_en, park, rst_int));
+    #(PERIOD_NS * 577);
+    check(fwd_en === 1'b1 && caldone === 1'b1 && trim == reference[5:0],
+          "first burst after CALDONE: state lost during the burst");
+    txen = 1'b0;
+    #10;
+    check(fwd_en === 1'b0 && park === 1'b1 && rst_int === 1'b0,
+          $sformatf("end of the first burst: fwd_en %b, park %b, rst_int %b", fwd_en, park, rst_int));
     start_clock();
 
     // TXEN pulsed during the search is ignored

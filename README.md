@@ -76,7 +76,7 @@ Two cases failed and are listed in `signoff/pending`. The detector output falls 
 
 ## Calibration logic
 
-The ports, the power-up sequence and the calibration search are described in the datasheet. The logic has its own testbench (`tb/`, `make logic`), which runs cal_sar against a behavioural front end: an offset in vdet - vrep, the integrator with a gain of 300 and the comparator with a 6 mV offset of either sign. It checks the kept code at offsets 0.1 step either side of every code boundary (codes 0 and 63 included), the 16 + 6 x 32 schedule of reset and strobe, EN dropped at seven points of the search, bursts with the clock stopped after CALDONE, a TXEN pulse during the search and the trim override. A second bench starts every register unknown and counts unknown outputs after reset. `flow/` takes cal_sar through the OpenROAD flow scripts on sky130hd (`make flow`), timed at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries with a 5% derate at the 1 MHz clock. EN, TXEN and the override change on the falling clock edge, as in every bench, and cmp arrives at most 50 ns after the rising edge.
+The ports, the power-up sequence and the calibration search are described in the datasheet. A burst is armed by a latch that is transparent while TXEN or EN is low and takes CALDONE, so that with TXEN already high at CALDONE the integrator stays parked and fwd_en low until TXEN has fallen and risen again. The latch needs no clock. The logic has its own testbench (`tb/`, `make logic`), which runs cal_sar against a behavioural front end: an offset in vdet - vrep, the integrator with a gain of 300 and the comparator with a 6 mV offset of either sign. It checks the kept code at offsets 0.1 step either side of every code boundary (codes 0 and 63 included), the 16 + 6 x 32 schedule of reset and strobe, EN dropped at seven points of the search, bursts with the clock stopped after CALDONE, TXEN held high across CALDONE, a TXEN pulse during the search and the trim override. A second bench starts every register unknown and counts unknown outputs after reset. `flow/` takes cal_sar through the OpenROAD flow scripts on sky130hd (`make flow`), timed at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries with a 5% derate at the 1 MHz clock. EN, TXEN and the override change on the falling clock edge, as in every bench, and cmp arrives at most 50 ns after the rising edge. The arming latch has no clock, so the path from CALDONE to it is bounded at half a clock, before TXEN can rise.
 
 ## Real-number model
 
