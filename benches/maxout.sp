@@ -33,8 +33,9 @@ xdut vbat vdd 0 rfinp rfinn rfout vsetp vsetn vcm iref a_trim5 a_trim4 a_trim3 a
 .options num_threads=1 klu
 * at most 34.7 ps a step (32 points an RF period): power and drain voltage move by under 0.01 dB
 * and 15 mV to 64 points, but H3 still reads about 0.5 dB below the 64-point figure (tt, 4.2 V);
-* the power over 0.15-0.35 us is within 0.001 dB of that over 0.4-0.6 us (run at tt)
-.tran 10n 0.5u 0 34.7p
+* the power over 0.15-0.35 us is within 0.001 dB of that over 0.4-0.6 us (run at tt), and ending
+* at 0.4 us instead of 0.5 us moved no figure by 0.01 dB or 1 mV (ss_hot and ff_cold, both batteries)
+.tran 10n 0.4u 0 34.7p
 .control
 set wr_singlescale
 set wr_vecnames
