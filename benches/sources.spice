@@ -35,7 +35,8 @@ adrive [d_o5 d_o4 d_o3 d_o2 d_o1 d_q0 d_nq0] [o5 o4 o3 o2 o1 q0 nq0] hold_out
 .ends
 
 * the logic's outputs once calibration is done, as the core takes them (inverted): trim at the
-* reset code 100000, half-step off, integrator out of reset; park and fwd_en follow txen
+* reset code 100000, half-step off, integrator out of reset; park and fwd_en follow txen as they
+* do once a burst is armed
 .subckt held_logic txen a_trim5 a_trim4 a_trim3 a_trim2 a_trim1 a_trim0 a_half a_rst a_park a_strobe
 + a_fwd_en vdd=1.8
 vhigh high 0 {vdd}
