@@ -82,6 +82,14 @@ model: all
 	$(SIM) model --corner tt --out build/signoff/model | tee build/runs/model.txt
 	@grep -E '^(level at|step to|burst at)' build/signoff/model/spec/model/tt/command.log | tee -a build/runs/model.txt
 
+# the loop's crossover and equivalent phase margin from 0.5 dB steps at -10 and +10 dBm, outside CI
+.PHONY: loopgain
+loopgain: all
+	@mkdir -p build/loopgain build/runs
+	cp benches/loopgain.toml build/loopgain/loopgain.toml
+	signoff sim build/loopgain/loopgain.toml smallstep --corner $(CORNERS) --samples 0 $(if $(JOBS),-j $(JOBS)) \
+		--out build/signoff/loopgain | tee build/runs/loopgain.txt
+
 # crossings of process, passives, temperature and battery beyond the locked corners, outside CI
 CROSSED_BENCHES := detector trimdac comparator erramp startup biasgen maxout
 CROSSED_CORNERS := ss_cold_4v2,ss_hot_4v2,ff_cold_3v0,ff_hot_3v0,ss_lowrc_cold,ss_lowrc_hot,ff_highrc_cold,ff_highrc_hot

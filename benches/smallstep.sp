@@ -2,7 +2,6 @@ andpowerloop 0.5 dB set-level steps at -10 and +10 dBm for the loop's crossover 
 .include ../spice/andpowerloop.spice
 .include sources.spice
 .param vdd=1.8 vbat=3.6
-.model cal_sar_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal_sar"]
 
 * supplies and reference current
 vddsrc vdd 0 {vdd}
@@ -10,25 +9,27 @@ vbatsrc vbat 0 {vbat}
 iref vdd iref 10u
 
 * drive and load
-xrf rfinp rfinn rf_drive ratio=2.828 trf=211.2u
+xrf rfinp rfinn rf_drive ratio=2.828 trf=0.1u
 rload rfout 0 50
 
-* set level: -10 to -9.5 dBm, then +9.5 to +10 dBm, 10 ns edges
-vhalf half 0 pwl(0 0 211.4u 0 211.6u 0.05 212.4u 0.05 212.41u 0.052962 213.0u 0.052962 213.1u 0.472063
-+ 213.9u 0.472063 213.91u 0.5 214.5u 0.5)
+* set level: -10 to -9.5 dBm, then +9.5 to +10 dBm, 10 ns edges; the first hold is long enough for
+* ss_hot to settle to 0.01 dB before its small step
+vhalf half 0 pwl(0 0 0.3u 0 0.5u 0.05 1.7u 0.05 1.71u 0.052962 2.4u 0.052962 2.5u 0.472063
++ 3.5u 0.472063 3.51u 0.5 4.2u 0.5)
 xset vsetp vsetn vcm half set_level
 
-vclk clk 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
-ven en 0 pwl(0 0 1u 0 1.002u {vdd})
-vtxen txen 0 pwl(0 0 211.3u 0 211.302u {vdd})
-vtrimovr trimovr 0 0
-vtrimin trimin 0 0
+* the logic's levels after calibration, as in the step bench
+vtxen txen 0 pwl(0 0 0.2u 0 0.202u {vdd})
+xlogic txen a_trim5 a_trim4 a_trim3 a_trim2 a_trim1 a_trim0 a_half a_rst a_park a_strobe a_fwd_en
++ held_logic vdd={vdd}
 
-xdut vbat vdd 0 rfinp rfinn rfout vsetp vsetn vcm iref en txen clk trimovr
-+ trimin trimin trimin trimin trimin trimin caldone trim5 trim4 trim3 trim2 trim1 trim0 andpowerloop
+xdut vbat vdd 0 rfinp rfinn rfout vsetp vsetn vcm iref a_trim5 a_trim4 a_trim3 a_trim2 a_trim1 a_trim0
++ a_half a_rst a_park a_strobe a_fwd_en cmp andpowerloop_core
 
-.options num_threads=1
-.tran 10n 214.5u 0 20n
+* fixed 16 points an RF period as in the step bench: under the simulator's own step control the
+* 0.5 dB step at -10 dBm read 18.5% overshoot at ff_cold, against 6.1% here
+.options num_threads=1 klu
+.tran 10n 4.2u 0 69.4p
 .control
 set wr_singlescale
 set wr_vecnames

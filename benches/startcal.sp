@@ -34,8 +34,9 @@ xbiasb vbat 0 0 0 ictlb ibiasb off gpb gnb biasgen
 
 * KLU for the extracted core: 28 to 39% less time than Sparse (runs at tt), figures within the solvers' noise
 .options num_threads=1 klu
-* the clock edges set the step, and a 100 ns ceiling moved no figure by 1 uV against 20 ns
-.tran 10n 222u 0 100n
+* the clock edges set the step: a 100 ns ceiling moved no figure by 1 uV against 20 ns, and 200 ns
+* moved them by at most 1.1 uV against 100 ns with 11% fewer time points (tt and ss_hot)
+.tran 10n 222u 0 200n
 .control
 * the co-simulated logic makes ngspice cut the truncation tolerance trtol from 7 to 1 for the whole
 * circuit; back at 7 no figure moved by 1 uV, and with KLU the run took 39% less time (run at tt)

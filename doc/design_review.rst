@@ -48,8 +48,8 @@ First review
      - major
      - The half-step element raises vdet - vrep, against increasing code, so
        an ideal search leaves at most half a step.
-     - startcal residual_mv; the logic bench with kept codes on the offset grid
-       is not built yet
+     - startcal residual_mv; the logic bench keeps the expected code at
+       offsets 0.1 step either side of every code boundary (logic_bench)
    * - R5
      - Full-scale current from a resistor V-to-I spreads 1.45 times, which
        stresses the cascodes at ff_cold and 4.2 V.
@@ -74,7 +74,8 @@ First review
        V-to-I threshold; the logic parks it at CALDONE too. Gate clamps on
        every driver gate (T1) hold the output under the -36 dBm floor of the
        mask while TXEN is low.
-     - output_txen_low row on the loop bench; model bursts not built yet
+     - output_txen_low row on the loop bench; the six modelled GSM bursts
+       against the time mask (model_time_mask)
    * - R8
      - Loop-gain spread over corners as well as level leaves too little phase
        margin at the fastest corner.
@@ -164,10 +165,11 @@ Second review
      - If TXEN were registered on CLK, stopping the clock after CALDONE would
        leave the forward path on.
      - major
-     - After CALDONE, TXEN drives fwd_en and park through gates only.
+     - After CALDONE, TXEN drives fwd_en and park through gates and the
+       arming latch only (V1), none of them clocked.
      - the loop bench stops CLK before TXEN rises and reads both TXEN edges
        (the levels after the rise, output_txen_low after the fall); the
-       logic bench with the clock stopped is not built yet
+       logic bench runs bursts with the clock stopped (logic_bench)
 
 Review of the first cut
 -----------------------
@@ -285,3 +287,119 @@ from the sign-off run named in the README unless a run is named here.
        current density, and the control node carries 76 fF in series with
        5 kohm.
      - own rows biasgen_overshoot and biasgen_bandwidth at every corner
+
+Review of the landed specification
+----------------------------------
+
+The landed design, with every binding row met at the four corners, was
+reviewed by reading its netlists, layout script, logic, benches, measurements
+and documents, by a fresh-clone CI run and by extra closed-loop runs. V1 to
+V13 are its faults. V3 to V6 are not built yet and stand in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run
+   * - V1
+     - With TXEN high when CALDONE rises, fwd_en rose at once and park never
+       asserted, so the first burst started from the integrator's last
+       search level.
+     - major
+     - A latch without a clock arms the burst. It is transparent while TXEN
+       or EN is low and takes CALDONE, fwd_en is armed and TXEN, and park is
+       CALDONE and not fwd_en. The flow bounds the path from CALDONE to the
+       latch at half a clock (design note on burst arming).
+     - logic bench case with TXEN high across CALDONE: four failures on the
+       logic of 8c7cd80, none on the new logic (logic_bench)
+   * - V2
+     - @V2_CASE@
+     - major
+     - @V2_FIX@
+     - @V2_RUN@
+   * - V3
+     - Several blocks that stay schematics carry no wire load.
+     - major
+     - Not built yet (pending wire_loads).
+     - every bench rerun with the loads
+   * - V4
+     - The biasgen replica's gate node moves the forward gain by about 3.6%
+       a femtofarad.
+     - major
+     - Not built yet (pending biasgen_replica_gate).
+     - step and small-step runs with 2 fF on each replica gate
+   * - V5
+     - No noise figure exists.
+     - major
+     - Not built yet (pending noise_estimates).
+     - .noise estimates in the datasheet
+   * - V6
+     - The benches assume a floating balun centre tap, an exact IBIAS, a
+       100 ohm set-level source and slow supply ramps, and no document
+       states them.
+     - major
+     - Not built yet (pending application_conditions).
+     - runs at the worst corner for each condition
+   * - V7
+     - At ss_hot the loop bench read its level windows on a tail, drifting
+       0.15 to 0.35 dB across the 0.3 us window.
+     - major
+     - Holds of 0.95, 0.90, 1.21 and 1.83 us at +10, 0, -10 and -15 dBm.
+       The drift reads 0.015, 0.023, 0.044 and 0.016 dB at tt, ss_cold,
+       ss_hot and ff_cold in single loop runs of this revision (design note
+       on unsettled level windows).
+     - own row level_window_drift on the loop bench, at most 0.05 dB
+   * - V8
+     - Five slips of the measurements passed every test, and smallstep_post
+       had none.
+     - major
+     - Known-answer cases catch each slip (made by hand in a scratch copy):
+       the level window at the start of the hold, the faster biasgen step's
+       bandwidth, recovery_ns halved, either half of the worse-of-two
+       overshoot pick, and step_post's missing-step error deleted.
+       smallstep_post has a known-answer case and a missing step, and every
+       post script fails on a missing, empty or garbled record.
+     - tclsh tests/all.tcl
+   * - V9
+     - `make loopgain` had no target.
+     - major
+     - The target runs the small-step bench at the four corners. @V9_FIX@
+     - make loopgain
+   * - V10
+     - forward_recovery was timed from an ideal 2 ns edge on the clamp node.
+     - minor
+     - The biasgen bench drives fwd_en and takes off from the distributor's
+       level shifter. forward_recovery reads 43.4 ns at tt against 42.3 ns
+       before (biasgen bench, schematic).
+     - biasgen bench
+   * - V11
+     - The model bench typed in the error amplifier's bias, VCM, the park
+       level and the quiescent vdet and vrep.
+     - minor
+     - The front end's operating point in the same run supplies them (at tt
+       9.76 uA, 0.607 V, 0.495 V, 1.4445 V and 1.4447 V against 10 uA, 0.6 V,
+       0.5 V and 1.445 V typed in before). agree_db and mask_margin_db stay
+       at 0.118 dB and 1.00 dB (model bench at tt).
+     - model bench
+   * - V12
+     - startup_bias compared the bias with the operating point of the same
+       netlist, so a bias stuck at zero in both would pass.
+     - minor
+     - The own row startup_bias_design also bounds the bias current against
+       its 3.5 uA design value (0.6 to 1.4 times). It reads 2.62 to 3.54 uA
+       over the four corners (startup bench).
+     - startup bench
+   * - V13
+     - The documents contradicted the design in several places.
+     - minor
+     - `make crossed` was rerun on this revision and its table replaced.
+       The statuses above name the logic cases and model bursts that are
+       built. The pending list carries H3 at ff_cold, and the size comments
+       of the trim unit (1/98 of IBIAS), the driver's full scale at ss_hot
+       (+12.1 dBm) and the detector filter (near 55 MHz, fitted by the model
+       bench at tt) are corrected.
+     - reading; make crossed

@@ -224,7 +224,7 @@ C {lab_pin.sym} 30 1300 0 0 {name=l146 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1300 0 0 {name=CF1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 1270 0 1 {name=l147 lab=vdet}
 C {lab_pin.sym} 200 1330 0 1 {name=l148 lab=vss}
-T {pole near 60 MHz} 220 1280 0 0 0.2 0.2 {}
+T {pole near 55 MHz} 220 1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 350 1300 0 0 {name=CF2 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 350 1270 0 1 {name=l149 lab=vrep}
 C {lab_pin.sym} 350 1330 0 1 {name=l150 lab=vss}

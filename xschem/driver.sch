@@ -26,7 +26,7 @@ C {lab_pin.sym} 620 -30 0 1 {name=l5 lab=sp}
 C {lab_pin.sym} 580 0 0 0 {name=l6 lab=gp}
 C {lab_pin.sym} 620 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 620 0 0 1 {name=l8 lab=vss}
-T {input pair, 112 fingers, +10.4 dBm at ss_hot and 3.0 V at full-scale current} 640 40 0 0 0.2 0.2 {}
+T {input pair, 112 fingers, +12.1 dBm at ss_hot and 3.0 V at full-scale current} 640 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 0 0 0 {name=M2 L=0.5 W=350 nf=112 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l9 lab=sn}
 C {lab_pin.sym} 880 0 0 0 {name=l10 lab=gn}

@@ -87,7 +87,7 @@ The ports, the power-up sequence and the calibration search are described in the
 | detector | vdet falls by A^2 (d0 + d1 A + d2 A^2) for the amplitude A at RFOUT | detcore with the error amplifier parked, RF from 50 ohm in 14 steps of 50 ns from -20.5 to +13 dBm, 16 points an RF period |
 | replica | vrep falls by w^2 (r0 + r1 w + r2 w^2) for the set level w at the pins | the same front end with RF off, DC sweep of the set level |
 | detector filter | one pole on vdet and the same on vrep | the responses to the RF steps |
-| integrator | dvctrl/dt = K (vdet - vrep + offset), K in three set-level ranges, clamped at its rails | front end with RF off: drift at zero input and at about 2 mV, each range selected through its own set level; range thresholds from a DC sweep and rails from 200 mV of input, error amplifier alone |
+| integrator | dvctrl/dt = K (vdet - vrep + offset), K in three set-level ranges, clamped at its rails | front end with RF off: drift at zero input and at about 2 mV, each range selected through its own set level; range thresholds from a DC sweep and rails from 200 mV of input, error amplifier alone, with its bias current, VCM, the park level and the quiescent vdet and vrep taken from the front end's operating point |
 | park level and dead zone | vctrl held at vth while TXEN is low; no current until the V-to-I threshold | vth at the operating point; threshold from the V-to-I fit |
 | distributor | I = g x / (1 + (g x / Ifs)^n)^(1/n) with x = vctrl - threshold | DC sweep of vctrl with the forward path as its load |
 | biasgen gate node | one pole on the control current | mean driver gate voltage after steps of vctrl with RF on |
