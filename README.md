@@ -37,7 +37,16 @@ Corners are tt (3.6 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and f
 
 The committed datasheet is from the clean-clone CI run of commit ce4d71c (`bash .ci/run`, 50 min 56 s of wall time and 228 min 57 s of CPU time on 8 cores), which ended with `SIGNOFF PASS detcore` and `SIGNOFF PASS andpowerloop`. Its figures are the same as those of the runs of 5fb8034, 79ba9f4, 1de03bd and fd11e1e. The third harmonic misses its stretch limit at ff_cold (-22.0 dBc), and every other row is met.
 
-The step and maxout benches run the core of the circuit without the logic, with the logic's levels after calibration held by the bench and the trim at its reset code (design note on CI over its CPU budget). Maxout starts with the integrator at its rail and the set level above full scale (design note on the full-scale reading). The loop and startcal benches run the logic through d_cosim. The loop's small-step runs (extracted, on an earlier bench) gave a crossover of 0.87 MHz at -10 dBm at ss_hot and 3.33 MHz with 70 degrees of equivalent phase margin at +10 dBm at ff_cold.
+The step and maxout benches run the core of the circuit without the logic, with the logic's levels after calibration held by the bench and the trim at its reset code (design note on CI over its CPU budget). Maxout starts with the integrator at its rail and the set level above full scale (design note on the full-scale reading). The loop and startcal benches run the logic through d_cosim. `make loopgain` steps the set level by 0.5 dB at -10 and +10 dBm on the core with the logic's levels held, at 16 points an RF period, and reads the crossover from the 63% time and the equivalent phase margin from the overshoot of a second-order loop. Its run on this revision (detcore extracted) gave:
+
+| corner | crossover at -10 dBm (MHz) | phase margin at -10 dBm (deg) | crossover at +10 dBm (MHz) | phase margin at +10 dBm (deg) |
+|---|---|---|---|---|
+| tt | 1.31 | 66.3 | 1.99 | 68.9 |
+| ss_cold | 1.38 | 60.2 | 1.75 | 66.2 |
+| ss_hot | 0.72 | 67.1 | 0.97 | 71.3 |
+| ff_cold | 2.81 | 63.2 | 3.33 | 64.1 |
+
+The crossover spans 0.72 to 3.33 MHz against the 0.7 to 3.2 MHz planned, and the slowest corner still settles its 3 dB steps in 0.30 us (step bench). Under the simulator's own step control the same steps read up to 18.5% overshoot, so the bench keeps the fixed step.
 
 CPU time is not within its budget of 150 minutes after three attempts. The run of 5fb8034 printed 218 min 58 s of CPU time (`CI CPU time`, user and system of every process), that of 79ba9f4 198 min 44 s, that of 1de03bd 201 min 23 s and that of fd11e1e 185 min 53 s. The runs of 1de03bd, 79ba9f4 and 5fb8034 simulate the same benches and faults, and the sign-off's own timing of its spec check read 1810 s in the run of 1de03bd and 1948 s in that of 5fb8034, so the same work spread by 8 to 10% between runs. Nothing else ran on the machine during the run of 5fb8034, and only light work (the measurement tests and a few short block simulations) during the other two. About half of the rise since fd11e1e is the planted circuit fault that 1de03bd added, whose check reruns the model bench (7.5 CPU-minutes in the run of fd11e1e), and the rest was not traced. The datasheet, added with 79ba9f4, takes about 10 CPU-seconds, paid for by shorter test records in the measurement tests (about 18 s less). In the run of fd11e1e the bench runs summed 179 minutes of wall time with about 10 runs at once: 67 in the four loop runs, 43 in step, 25 in startcal, 19 in maxout, 8 in the model bench, 6 in detector and 3 in the flow. The RF benches need their holds for the slowest corner and 12 to 128 points an RF period for their figures, at about 10 ms a time point for the whole core (design note on CI over its CPU budget).
 
