@@ -41,23 +41,35 @@ proc shape {generator params} {
     return $shapes($key)
 }
 
-# a device is {name generator params pins}, each pin {net dx dy direction layer}.
+# a device is {name generator params pins ?straps?}, each pin {net dx dy direction layer ?bridge?}.
 # Pin offsets follow the kit's generator: with botc 0 the diffusion sits 0.155 um (n) or
 # 0.18 um (p) below the cell origin, and the left guard bar 0.57 um beyond the outer stripe.
-proc mos {name type w l gates stripes guard} {
+# With gates contacted at both ends (ends 2) the diffusion is centred, each gate is strapped
+# from pad to pad in metal2, and the stripes bridge past the bottom pads in metal2, because
+# their metal1 would pass 0.035 um from the pads.
+proc mos {name type w l gates stripes guard {ends 1}} {
     set nf [llength $gates]
     set pitch [expr {$l + 0.29}]
-    set dy [expr {$type eq "n" ? -0.155 : -0.18}]
+    set dy [expr {$ends == 2 ? 0.0 : ($type eq "n" ? -0.155 : -0.18)}]
+    set bridge {}
+    if {$ends == 2} {
+        set bridge [list [expr {-$w / 2.0 + 0.15}] [expr {-$w / 2.0 - 0.7}]]
+    }
     set pins {}
+    set straps {}
     for {set k 0} {$k <= $nf} {incr k} {
-        lappend pins [list [lindex $stripes $k] [expr {($k - $nf / 2.0) * $pitch}] $dy down m1]
+        lappend pins [list [lindex $stripes $k] [expr {($k - $nf / 2.0) * $pitch}] $dy down m1 $bridge]
     }
     for {set k 0} {$k < $nf} {incr k} {
-        lappend pins [list [lindex $gates $k] [expr {($k + 0.5 - $nf / 2.0) * $pitch}] [expr {$dy + $w / 2.0 + 0.3}] up m1]
+        set x [expr {($k + 0.5 - $nf / 2.0) * $pitch}]
+        lappend pins [list [lindex $gates $k] $x [expr {$dy + $w / 2.0 + 0.3}] up m1]
+        if {$ends == 2} {
+            lappend straps [list $x [expr {$dy - $w / 2.0 - 0.275}] [expr {$dy + $w / 2.0 + 0.275}]]
+        }
     }
     lappend pins [list $guard [expr {-($nf * $pitch / 2.0 + 0.57)}] 0 down m1]
-    set params [list w $w l $l nf $nf topc 1 botc 0 viagl 100]
-    return [list $name sky130_fd_pr__${type}fet_01v8 $params $pins]
+    set params [list w $w l $l nf $nf topc 1 botc [expr {$ends == 2}] viagl 100]
+    return [list $name sky130_fd_pr__${type}fet_01v8 $params $pins $straps]
 }
 
 proc res {name width l top bottom} {
@@ -100,7 +112,7 @@ proc row {devices {gap 1.4} {pitch 0} {margin 0.8}} {
     set top $base
     set placed {}
     foreach device $devices {
-        lassign $device name generator params pins
+        lassign $device name generator params pins straps
         lassign [shape $generator $params] ox oy hw hh
         if {$pitch > 0 && [llength $placed]} {
             set cx [expr {[lindex $placed end 0] + $pitch}]
@@ -115,6 +127,10 @@ proc row {devices {gap 1.4} {pitch 0} {margin 0.8}} {
         set cx [expr {($x1 + $x2) / 2.0 / $::scale}]
         set cy [expr {($y1 + $y2) / 2.0 / $::scale}]
         lappend placed [list $cx $cy $pins]
+        foreach strap $straps {
+            lassign $strap dx ya yb
+            strap [expr {$cx + $dx}] [expr {$cy + $ya}] [expr {$cy + $yb}]
+        }
         set x [expr {$x2 / double($::scale) + $gap}]
         set top [expr {max($top, $y2 / double($::scale))}]
     }
@@ -131,11 +147,15 @@ proc row {devices {gap 1.4} {pitch 0} {margin 0.8}} {
     foreach device $placed {
         lassign $device cx cy pins
         foreach pin $pins {
-            lassign $pin net dx dy direction layer
+            lassign $pin net dx dy direction layer bridge
             set px [expr {$cx + $dx}]
             set py [expr {$cy + $dy}]
             set yt [dict get [expr {$direction eq "down" ? $ybelow : $yabove}] $net]
             set key [list $net $yt]
+            if {[llength $bridge]} {
+                lassign $bridge ya yb
+                set py [bridge $px $py [expr {$cy + $ya}] [expr {$cy + $yb}]]
+            }
             stub $layer $px $py $yt
             if {[dict exists $span $key]} {
                 lassign [dict get $span $key] xa xb
@@ -167,6 +187,25 @@ proc stub {layer x y yt} {
         square metal3 $x $yt 0.6
         square via2 $x $yt 0.28
     }
+}
+
+# metal1 down to the upper via1, metal2 to the lower one; the stub goes on from there
+proc bridge {x y ya yb} {
+    rect metal1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$ya - 0.16}]
+    square via1 $x $ya 0.26
+    rect metal2 [expr {$x - 0.13}] [expr {$ya + 0.16}] [expr {$x + 0.13}] [expr {$yb - 0.16}]
+    square via1 $x $yb 0.26
+    rect metal1 [expr {$x - 0.13}] [expr {$yb + 0.16}] [expr {$x + 0.13}] $yb
+    return $yb
+}
+
+# metal2 over a finger from its bottom gate pad to its top one
+proc strap {x ya yb} {
+    foreach y [list $ya $yb] {
+        rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+        square via1 $x $y 0.26
+    }
+    rect metal2 [expr {$x - 0.13}] [expr {$ya - 0.16}] [expr {$x + 0.13}] [expr {$yb + 0.16}]
 }
 
 # trim dac unit array: 6 x 13 units in point-symmetric pairs, one ring of dummies
@@ -238,12 +277,20 @@ lappend devices \
     [mos PR p 2 2 ibias {vdd nref} vdd]
 row $devices
 
-# detector and replica pairs as one common-centroid row of fingers, dummies at both ends
-set quad_gates {vss grf gref gp gn gn gp gref grf grf gref gp gn gn gp gref grf vss}
-set quad_stripes {vss vss vdet vss vrep vss vrep vss vdet vss vdet vss vrep vss vrep vss vdet vss vss}
+# detector and replica pairs as one common-centroid row, ABCDDCBA four times, dummies at both ends.
+# The fingers are 12.5 um and contacted at both ends, because the poly of a 25 um finger
+# contacted at one end takes 10 to 16% off the sensitivity at 900 MHz. MD is drawn alike.
+set quad_gates vss
+set quad_stripes {vss vss}
+for {set k 0} {$k < 4} {incr k} {
+    lappend quad_gates grf gref gp gn gn gp gref grf
+    lappend quad_stripes vdet vss vrep vss vrep vss vdet vss
+}
+lappend quad_gates vss
+lappend quad_stripes vss
 row [list \
-    [mos MQ n 25 1 $quad_gates $quad_stripes vss] \
-    [mos MD n 25 1 {vcm vcm} {vss vcm vss} vss] \
+    [mos MQ n 12.5 1 $quad_gates $quad_stripes vss 2] \
+    [mos MD n 12.5 1 {vcm vcm vcm vcm} {vss vcm vss vcm vss} vss 2] \
     [mos MB1 n 10 1 nb1 {vss nb1} vss] \
     [mos MB2 n 10 1 [lrepeat 8 nb1] {ns pb ns pb ns pb ns pb ns} vss] \
     [mos MS1 n 4 1 nb1 {vss su} vss] \

@@ -1,0 +1,3 @@
+* run at tt
+.include cells.spice
+.end

@@ -18,7 +18,9 @@ The devices stand in rows on a common baseline, stacked from the bottom of the c
 
 ## Matching
 
-The detector pair (M1, M2) and the replica pair (M3, M4) are split into 25 um fingers and drawn as one device of 18 fingers in the order ABCDDCBA ABCDDCBA, with a dummy finger at both ends and one guard ring around all of them. Every pair shares a drain stripe with its own partner, so the centroids of all four devices coincide.
+The detector pair (M1, M2) and the replica pair (M3, M4) are split into 12.5 um fingers and drawn as one device of 34 fingers, ABCDDCBA four times, with a dummy finger at both ends and one guard ring around all of them. Every pair shares a drain stripe with its own partner, so the centroids of all four devices coincide. MD, half a pair device, is drawn as four fingers of the same size. The schematic still gives each pair device as four 25 um fingers (nf 4) and MD as two. LVS compares the total width, which is unchanged.
+
+Every finger of the pairs and of MD has its gate contacted at both ends, because the poly of a finger is part of the RF divider at 900 MHz. A 25 um finger contacted at one end (1.3 to 1.5 kohm of poly and contacts against about 0.135 pF) took 10 to 16% off the sensitivity, and a 12.5 um finger contacted at both ends takes 0.1 to 0.3%. The note "detcore: gate resistance of the detector fingers" has the runs.
 
 The 63 binary units, the half-step unit and the 14 reference diode units of the trim DAC are one array. Each bit takes point-symmetric pairs of positions spread over the array, so every bit has its centroid at the array centre. The least significant unit and the half-step unit take the two positions next to the centre. Every unit is a separate instance in the schematic too, so the mismatch set draws each unit on its own. The 20-sample set at tt (trimdac bench) then shows a largest DNL of 0.74 step, against 0.35 step while each bit was one instance with m copies and a single draw.
 
@@ -28,7 +30,7 @@ The RF divider (C1, C2) and the reference divider (C3, C4) share one array of 40
 
 ## Wiring
 
-Source, drain, plate and guard connections leave each device downwards and gates upwards, in metal1 (metal4 from the MIM plates), to horizontal metal2 tracks in the channel below or above the row. Every net that has more than one track, and every port, gets a vertical metal3 trunk in the spine on the left edge. Ports are labelled on their trunks at the bottom edge of the cell.
+Source, drain, plate and guard connections leave each device downwards and gates upwards, in metal1 (metal4 from the MIM plates), to horizontal metal2 tracks in the channel below or above the row. On the pair fingers and MD, a metal2 strap over each finger joins its bottom gate contact to its top one, and the source and drain stripes pass the bottom gate contacts in metal2 between two via1s, because metal1 there would come within 0.035 um of the contacts. Every net that has more than one track, and every port, gets a vertical metal3 trunk in the spine on the left edge. Ports are labelled on their trunks at the bottom edge of the cell.
 
 | port | direction | description |
 |---|---|---|
@@ -43,13 +45,13 @@ Source, drain, plate and guard connections leave each device downwards and gates
 
 ## Results
 
-The core is 86,300 um2. Magic extracts 320 devices (172 nfet, 24 pfet, 71 poly resistors, 53 MIM units, dummies included) and 3.0 pF of wiring capacitance, and netgen matches 156 devices after parallel ones are merged. Both DRC decks report no error.
+The core is 83,718 um2. Magic extracts 338 devices (190 nfet, 24 pfet, 71 poly resistors, 53 MIM units, dummies included) and 3.1 pF of wiring capacitance, and netgen matches 156 devices after parallel ones are merged. Both DRC decks report no error.
 
 | corner | detector output at -10 dBm, schematic (mV) | extracted (mV) |
 |---|---|---|
-| tt | 4.55 | 4.30 |
-| ss_cold | 5.80 | 5.43 |
-| ss_hot | 4.45 | 4.17 |
-| ff_cold | 4.67 | 4.47 |
+| tt | 4.55 | 4.25 |
+| ss_cold | 5.80 | 5.36 |
+| ss_hot | 4.45 | 4.12 |
+| ff_cold | 4.67 | 4.41 |
 
-The limit is 4 mV. The loss on the extracted core comes from the divider gates, which carry about 250 fF of wiring to ground and to each other besides 63 fF to rfout, against 1.9 pF of C2 and C4. The longest part of both nets is the metal2 tracks of the capacitor channels. Both gates carry the same load, so the detector offset is not disturbed.
+The extracted figures are from `make layout`, which signs the core off with SIGNOFF PASS. The limit is 4 mV. The loss on the extracted core comes from the divider gates, which carry about 280 fF of wiring to ground and to each other besides 63 fF to rfout, against 1.9 pF of C2 and C4. The gate straps and the longer row of fingers added about 20 fF to each gate, which costs 1% of the sensitivity against the earlier 25 um fingers (4.30 and 4.17 mV at tt and ss_hot) when their gate resistance is left out. The longest part of both nets is the metal2 tracks of the capacitor channels. Both gates carry the same load, so the detector offset is not disturbed.
