@@ -46,7 +46,7 @@ C {lab_pin.sym} 20 -670 0 1 {name=l21 lab=vcm}
 C {lab_pin.sym} -20 -700 0 0 {name=l22 lab=pb}
 C {lab_pin.sym} 20 -700 0 1 {name=l23 lab=vdd}
 T {6x core current} 60 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -400 0 0 {name=MD L=1 W=50 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -400 0 0 {name=MD L=1 W=50 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 1 {name=l24 lab=vcm}
 C {lab_pin.sym} 20 -370 0 1 {name=l25 lab=vss}
 C {lab_pin.sym} -20 -400 0 0 {name=l26 lab=vcm}
@@ -184,22 +184,22 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 50 700 0 0 {name=C4 model=cap_mim_m3_1 W=8.05 
 C {lab_pin.sym} 50 670 0 1 {name=l117 lab=gref}
 C {lab_pin.sym} 50 730 0 1 {name=l118 lab=vss}
 T {pairs: W L for offset sigma, density for the square law} -400 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -400 1000 0 0 {name=M1 L=1 W=100 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -400 1000 0 0 {name=M1 L=1 W=100 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 970 0 1 {name=l119 lab=vdet}
 C {lab_pin.sym} -380 1030 0 1 {name=l120 lab=vss}
 C {lab_pin.sym} -420 1000 0 0 {name=l121 lab=grf}
 C {lab_pin.sym} -380 1000 0 1 {name=l122 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -200 1000 0 0 {name=M2 L=1 W=100 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -200 1000 0 0 {name=M2 L=1 W=100 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 970 0 1 {name=l123 lab=vdet}
 C {lab_pin.sym} -180 1030 0 1 {name=l124 lab=vss}
 C {lab_pin.sym} -220 1000 0 0 {name=l125 lab=gref}
 C {lab_pin.sym} -180 1000 0 1 {name=l126 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=M3 L=1 W=100 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=M3 L=1 W=100 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 970 0 1 {name=l127 lab=vrep}
 C {lab_pin.sym} 20 1030 0 1 {name=l128 lab=vss}
 C {lab_pin.sym} -20 1000 0 0 {name=l129 lab=gp}
 C {lab_pin.sym} 20 1000 0 1 {name=l130 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1000 0 0 {name=M4 L=1 W=100 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1000 0 0 {name=M4 L=1 W=100 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 970 0 1 {name=l131 lab=vrep}
 C {lab_pin.sym} 220 1030 0 1 {name=l132 lab=vss}
 C {lab_pin.sym} 180 1000 0 0 {name=l133 lab=gn}

@@ -39,6 +39,6 @@ The loss is larger than the hand estimate, which left out the 90 ohm of head and
 
 ## Fix
 
-The pairs and MD are now drawn as 12.5 um fingers, ABCDDCBA four times between two dummies, each gate contacted at both ends and strapped from its bottom contact to its top one in metal2 over the finger. A finger then holds 603 ohm of channel poly with 90 ohm at each end, about 95 ohm seen from its gate at the typical corner against 490 ohm before, at half the capacitance, and the gate lines cost 0.1 to 0.3% of the sensitivity at every corner. DRC and LVS stay clean, and the schematic is unchanged, because LVS compares the total width.
+The pairs and MD are now drawn as 12.5 um fingers, ABCDDCBA four times between two dummies, each gate contacted at both ends and strapped from its bottom contact to its top one in metal2 over the finger. A finger then holds 603 ohm of channel poly with 90 ohm at each end, about 95 ohm seen from its gate at the typical corner against 490 ohm before, at half the capacitance, and the gate lines cost 0.1 to 0.3% of the sensitivity at every corner. DRC and LVS stay clean. LVS compares the total width, so it passed with the old finger counts in the schematic too, and the schematic now gives the pairs 8 fingers and MD 4, as drawn.
 
 The straps and the longer row add about 20 fF to each divider gate, which costs 1% of the sensitivity without gate resistance. At ss_hot the core therefore reads 4.11 mV with its gate resistance, above the 4 mV limit but under 4.2 mV. The gate fingers no longer set that margin. Even the first drawing read 4.17 mV at ss_hot without any gate resistance, and the remaining loss is the divider gates' wiring (about 280 fF each against 1.9 pF of C2 and C4).

@@ -18,7 +18,7 @@ The devices stand in rows on a common baseline, stacked from the bottom of the c
 
 ## Matching
 
-The detector pair (M1, M2) and the replica pair (M3, M4) are split into 12.5 um fingers and drawn as one device of 34 fingers, ABCDDCBA four times, with a dummy finger at both ends and one guard ring around all of them. Every pair shares a drain stripe with its own partner, so the centroids of all four devices coincide. MD, half a pair device, is drawn as four fingers of the same size. The schematic still gives each pair device as four 25 um fingers (nf 4) and MD as two. LVS compares the total width, which is unchanged.
+The detector pair (M1, M2) and the replica pair (M3, M4) are split into 12.5 um fingers and drawn as one device of 34 fingers, ABCDDCBA four times, with a dummy finger at both ends and one guard ring around all of them. Every pair shares a drain stripe with its own partner, so the centroids of all four devices coincide. MD, half a pair device, is drawn as four fingers of the same size. The schematic gives the same finger counts (nf 8 for each pair device, 4 for MD).
 
 Every finger of the pairs and of MD has its gate contacted at both ends, because the poly of a finger is part of the RF divider at 900 MHz. A 25 um finger contacted at one end (1.3 to 1.5 kohm of poly and contacts against about 0.135 pF) took 10 to 16% off the sensitivity, and a 12.5 um finger contacted at both ends takes 0.1 to 0.3%. The note "detcore: gate resistance of the detector fingers" has the runs.
 
