@@ -317,10 +317,23 @@ V13 are its faults. V3 to V6 are not built yet and stand in the pending list.
      - logic bench case with TXEN high across CALDONE: four failures on the
        logic of 8c7cd80, none on the new logic (logic_bench)
    * - V2
-     - @V2_CASE@
+     - Every detector finger was 25 um of poly contacted at one end, an RC
+       line at 900 MHz that the capacitance-only extraction cannot see.
      - major
-     - @V2_FIX@
-     - @V2_RUN@
+     - The pairs and MD are drawn as 12.5 um fingers, ABCDDCBA four times
+       between dummies, each gate contacted at both ends and strapped in
+       metal2. scripts/gate_resistance.tcl adds each finger's poly and
+       contact resistance from the drawn geometry and the kit's technology
+       file to the extracted netlist. With it the sensitivity reads 3.85 and
+       3.56 mV at tt and ss_hot on the first drawing and 4.24 and 4.11 mV on
+       the redrawn core (4.25, 5.36, 4.12 and 4.41 mV at tt, ss_cold, ss_hot
+       and ff_cold without it, make layout). The 4.2 mV aimed for is missed
+       at ss_hot and stands in the pending list. At the crossed corner
+       ss_lowrc_hot the core reads 3.34 mV, against 3.38 mV before, and that
+       miss stays listed too (design note on the gate resistance of the
+       detector fingers).
+     - detector bench on the extracted core with the gate resistance added,
+       at tt and ss_hot before and after the redraw; detector_sensitivity
    * - V3
      - Several blocks that stay schematics carry no wire load.
      - major
@@ -370,7 +383,7 @@ V13 are its faults. V3 to V6 are not built yet and stand in the pending list.
      - The target runs the small-step bench at the four corners, on the
        core with the logic's levels held and at 16 points an RF period,
        because the simulator's own step control read up to 18.5% overshoot.
-       On this revision (detcore extracted) the crossover reads 0.72 to
+       At 9e8a15a (detcore extracted, before V2's redraw) the crossover reads 0.72 to
        2.81 MHz at -10 dBm and 0.97 to 3.33 MHz at +10 dBm, with 60.2 to
        71.3 degrees of equivalent phase margin (README). At the highest
        crossover, 3.33 MHz at +10 dBm at ff_cold, the poles that the model

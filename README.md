@@ -37,7 +37,7 @@ Corners are tt (3.6 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and f
 
 The committed datasheet is from the clean-clone CI run of commit ce4d71c (`bash .ci/run`, 50 min 56 s of wall time and 228 min 57 s of CPU time on 8 cores), which ended with `SIGNOFF PASS detcore` and `SIGNOFF PASS andpowerloop`. Its figures are the same as those of the runs of 5fb8034, 79ba9f4, 1de03bd and fd11e1e. The third harmonic misses its stretch limit at ff_cold (-22.0 dBc), and every other row is met.
 
-The step and maxout benches run the core of the circuit without the logic, with the logic's levels after calibration held by the bench and the trim at its reset code (design note on CI over its CPU budget). Maxout starts with the integrator at its rail and the set level above full scale (design note on the full-scale reading). The loop and startcal benches run the logic through d_cosim. `make loopgain` steps the set level by 0.5 dB at -10 and +10 dBm on the core with the logic's levels held, at 16 points an RF period, and reads the crossover from the 63% time and the equivalent phase margin from the overshoot of a second-order loop. Its run on this revision (detcore extracted) gave:
+The step and maxout benches run the core of the circuit without the logic, with the logic's levels after calibration held by the bench and the trim at its reset code (design note on CI over its CPU budget). Maxout starts with the integrator at its rail and the set level above full scale (design note on the full-scale reading). The loop and startcal benches run the logic through d_cosim. `make loopgain` steps the set level by 0.5 dB at -10 and +10 dBm on the core with the logic's levels held, at 16 points an RF period, and reads the crossover from the 63% time and the equivalent phase margin from the overshoot of a second-order loop. Its run at 9e8a15a (detcore extracted, before the detector fingers were redrawn, which moved the detector's sensitivity by about 1%) gave:
 
 | corner | crossover at -10 dBm (MHz) | phase margin at -10 dBm (deg) | crossover at +10 dBm (MHz) | phase margin at +10 dBm (deg) |
 |---|---|---|---|---|
@@ -52,7 +52,7 @@ CPU time is not within its budget of 150 minutes after three attempts. The run o
 
 ## Crossed corners
 
-The block benches also ran once at the crossings that the specification's ranges allow beyond the locked corners (`make crossed`, configuration `benches/crossed.toml`, outside CI). The figures below are from the schematics, with detcore as a schematic, from runs made before the error amplifier's offset rework. After the rework the erramp bench gave 65.1 and 64.0 degrees at ff_hot_3v0 and ss_lowrc_hot (0.6 V input).
+The block benches also ran once at the crossings that the specification's ranges allow beyond the locked corners (`make crossed`, configuration `benches/crossed.toml`, outside CI). The figures below are from `make crossed` on this revision (9e8a15a with the startup, biasgen and maxout benches as committed), with detcore extracted and every other block its schematic. The detector and trim DAC rows were rerun at the crossings after the detector fingers were redrawn (f71ffb6), and the startup rows are from the drawing before.
 
 | corner | process | temperature | resistors and capacitors | battery |
 |---|---|---|---|---|
@@ -67,21 +67,23 @@ The block benches also ran once at the crossings that the specification's ranges
 
 | row | limit | ss_cold_4v2 | ss_hot_4v2 | ff_cold_3v0 | ff_hot_3v0 | ss_lowrc_cold | ss_lowrc_hot | ff_highrc_cold | ff_highrc_hot |
 |---|---|---|---|---|---|---|---|---|---|
-| detector output at -10 dBm (mV) | >= 4 | 5.80 | 4.45 | 4.67 | **3.58** | 4.69 | **3.58** | 5.74 | 4.44 |
-| trim step (mV) | 0.3 to 0.5 | 0.411 | 0.440 | 0.319 | 0.339 | 0.308 | 0.330 | 0.425 | 0.451 |
-| error amplifier phase margin (deg) | >= 60 | 76.6 | 73.2 | 65.6 | 60.3 | 62.0 | 60.5 | 79.8 | 73.5 |
-| comparator offset, one sample (mV) | | 2.89 | 2.88 | -3.11 | 3.87 | 2.89 | 2.88 | -3.11 | 3.87 |
+| detector output at -10 dBm (mV) | >= 4 | 5.36 | 4.12 | 4.41 | **3.38** | 4.38 | **3.34** | 5.40 | 4.16 |
+| trim step (mV) | 0.3 to 0.5 | 0.415 | 0.443 | 0.316 | 0.336 | 0.311 | 0.332 | 0.421 | 0.448 |
+| error amplifier phase margin (deg) | >= 60 | 77.3 | 84.6 | 74.4 | 75.1 | 70.6 | 72.2 | 79.9 | 87.5 |
+| comparator offset, one sample (mV) |  | 2.89 | 2.88 | -3.11 | 3.87 | 2.89 | 2.88 | -3.11 | 3.87 |
 | start-up bias ratio | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
-| start-up bias settling (us) | <= 16 | 2.31 | 2.16 | 2.33 | 2.19 | 2.37 | 2.24 | 2.27 | 2.11 |
-| driver gate peak at power-up (mV, own row) | <= 300 | 126 | 149 | 118 | 144 | 116 | 137 | 130 | 152 |
-| biasgen overshoot (%) | <= 20 | 14.0 | 14.1 | 10.7 | 11.0 | 9.0 | 9.1 | 16.7 | 16.7 |
-| biasgen bandwidth (MHz) | >= 21 | 35.4 | 24.9 | 44.9 | 31.3 | 45.2 | 31.7 | 35.4 | 24.8 |
-| output with fwd_en low (dBm) | <= -45 | -50.1 | -52.3 | -48.4 | -49.8 | -48.7 | -50.6 | -49.8 | -51.3 |
-| maximum output (dBm) | >= 10 | 14.87 | 14.43 | 12.64 | 12.40 | 12.58 | 12.27 | 14.81 | 14.44 |
+| start-up bias over its 3.5 uA design value (own row) | 0.6 to 1.4 | 0.75 | 1.00 | 1.01 | 1.34 | 1.02 | 1.36 | 0.74 | 0.99 |
+| start-up bias settling (us) | <= 16 | 2.43 | 2.19 | 2.36 | 2.18 | 2.40 | 2.23 | 2.35 | 2.11 |
+| driver gate peak at power-up (mV, own row) | <= 300 | 177 | 179 | 172 | 171 | 158 | 168 | 182 | 176 |
+| biasgen overshoot (%) | <= 20 | 18.5 | 16.5 | 11.2 | 13.8 | 16.1 | 14.9 | 13.1 | 15.0 |
+| biasgen bandwidth (MHz) | >= 21 | 52.2 | 39.0 | 52.4 | 38.9 | 62.0 | 39.5 | 45.1 | 31.6 |
+| output with fwd_en low (dBm) | <= -45 | -58.2 | -59.7 | -56.2 | -56.9 | -56.4 | -57.5 | -57.9 | -58.9 |
+| forward path recovery (ns) | <= 100 | 51.2 | 45.7 | 42.3 | 36.8 | 45.7 | 40.1 | 47.9 | 41.2 |
+| maximum output (dBm) | >= 10 | 14.87 | 14.43 | 12.64 | 12.40 | 12.58 | 12.27 | 14.80 | 14.44 |
 | peak driver Vds (V) | <= 5.0 | 4.24 | 4.00 | 3.62 | 3.46 | 3.72 | 3.54 | 4.09 | 3.88 |
 | H3 at full power (dBc, stretch) | <= -25 | -26.8 | -27.5 | **-23.8** | **-23.3** | -25.1 | **-24.2** | -25.9 | -26.9 |
 
-Two cases failed and are listed in `signoff/pending`. The detector output falls to 3.58 mV at 85 C with the low resistor corner, where the low load resistor and the mobility at 85 C add up. H3 misses the stretch limit at both fast crossings at 3.0 V and at ss with low passives at 85 C. The rows of maximum output, peak Vds and H3 are from a rerun of maxout at the crossings on this revision, with the integrator at its rail (design note on the full-scale reading); the earlier bench had read full scale low, most at 4.2 V. A third failure is mended: with VBAT up before VDD the distributor's level shifter settled with the forward path enabled, and at ss_cold_4v2 the driver gates reached 0.91 V for about 40 ns when VDD came up. The level shifter now falls to off whenever neither of its inputs is driven (design note on the power-up order), and the own row startup_driver_gate holds the gate peak at every corner; the gate peaks above are from the startup bench of `make crossed` after that change, with detcore extracted. The comparator's single-sample offset has no row. Peak Vds at the 3.0 V crossings is at 3.0 V, the others at 4.2 V. `make crossed` took about 130 CPU-minutes on a loaded machine with the earlier maxout bench, most of it in the eight maxout runs; the eight runs of the present bench took about 25 CPU-minutes.
+Two cases fail and are listed in `signoff/pending`. The detector output falls to 3.38 and 3.34 mV at 85 C with the low resistor corner (ff at 3.0 V and ss), where the low load resistor and the mobility at 85 C add up; the gate resistance of the redrawn fingers takes a further 0.1% there. H3 misses the stretch limit at both fast crossings at 3.0 V and at ss with low passives at 85 C. A third failure was mended earlier: with VBAT up before VDD the distributor's level shifter settled with the forward path enabled, and at ss_cold_4v2 the driver gates reached 0.91 V for about 40 ns when VDD came up. The level shifter now falls to off whenever neither of its inputs is driven (design note on the power-up order), and the own row startup_driver_gate holds the gate peak at every corner. The start-up bias over its design value reads up to 1.36 at the low resistor corners at 85 C, inside its 0.6 to 1.4 bounds. The comparator's single-sample offset has no row. Peak Vds at the 3.0 V crossings is at 3.0 V, the others at 4.2 V.
 
 ## Calibration logic
 
@@ -124,7 +126,7 @@ The project needs the tools of its machine: ngspice 45 with the XSPICE code mode
 | `make corners` | every corner bench at tt, ss_cold, ss_hot and ff_cold, one log each in `build/runs/` |
 | `make mismatch` | the 20-sample mismatch sets of startcal and the comparator |
 | `make layout` | draws detcore with `layout/detcore.tcl` in Magic, then runs `signoff run` on `signoff/detcore.toml` (DRC, LVS, extraction, the detector row on the extracted core) |
-| `make crossed` | the block benches at the crossed corners of `benches/crossed.toml`, outside CI; table in `build/runs/crossed.md` |
+| `make crossed` | the block benches at the crossed corners of `benches/crossed.toml`, outside CI; table in `build/runs/crossed.md`, and an error exit when a row is missed at a crossing |
 | `make loopgain` | 0.5 dB set steps at -10 and +10 dBm at every corner for the loop's crossover and phase margin, outside CI |
 | `make logic` | the self-checking testbench of cal_sar and the reset test in Icarus |
 | `make flow` | cal_sar through the OpenROAD flow, with violations and the worst setup and hold slack of both corners |
