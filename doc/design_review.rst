@@ -217,9 +217,9 @@ from the sign-off run named in the README unless a run is named here.
        were still to come.
      - major
      - .ci/run prints the CPU time of the whole run beside its wall time.
-       Not met after three attempts: the clean-clone run of fd11e1e printed
-       186 CPU-minutes against 150 (design note on CI over its CPU budget,
-       README).
+       Not met: the clean-clone run of 7050cf6 printed 243 CPU-minutes
+       against 150, after the longer loop holds of V7 (design note on CI
+       over its CPU budget, README).
      - the CPU time printed by .ci/run (README)
    * - T4
      - Trim DAC weights made of one instance with m share one mismatch draw.
@@ -276,8 +276,9 @@ from the sign-off run named in the README unless a run is named here.
        startcal benches restore the truncation tolerance that the
        co-simulated logic had cut, the benches with the extracted core use
        KLU, the loop holds are shorter and the detector bench ends at
-       0.32 us. A loop run now takes 20 to 24 minutes in CI. Not met: the
-       whole run stays above 150 CPU-minutes.
+       0.32 us. A loop run took 20 to 24 minutes in CI before the longer
+       holds of V7 and 23 to 28 after. Not met: the whole run stays above
+       150 CPU-minutes.
      - the CPU time printed by .ci/run and each bench's minutes
    * - T11
      - The biasgen follower closes a loop through the replica whose gate
@@ -331,7 +332,11 @@ V13 are its faults. V3 to V6 are not built yet and stand in the pending list.
        at ss_hot and stands in the pending list. At the crossed corner
        ss_lowrc_hot the core reads 3.34 mV, against 3.38 mV before, and that
        miss stays listed too (design note on the gate resistance of the
-       detector fingers).
+       detector fingers). The 18 added finger instances re-deal the fixed
+       mismatch draws, and the new set of 20 samples reads 2.30 mV of
+       offset_before_sigma against 2.2 mV (1.44 mV on the first drawing);
+       over 40 samples the two drawings read 1.89 and 1.75 mV, and the row
+       stands in the pending list (design note on the offset sample set).
      - detector bench on the extracted core with the gate resistance added,
        at tt and ss_hot before and after the redraw; detector_sensitivity
    * - V3
@@ -361,10 +366,11 @@ V13 are its faults. V3 to V6 are not built yet and stand in the pending list.
      - At ss_hot the loop bench read its level windows on a tail, drifting
        0.15 to 0.35 dB across the 0.3 us window.
      - major
-     - Holds of 0.95, 0.90, 1.21 and 1.83 us at +10, 0, -10 and -15 dBm.
-       The drift reads 0.015, 0.023, 0.044 and 0.016 dB at tt, ss_cold,
-       ss_hot and ff_cold in single loop runs of this revision (design note
-       on unsettled level windows).
+     - Holds of 0.95, 0.90, 1.21 and 2.28 us at +10, 0, -10 and -15 dBm.
+       The drift reads 0.021, 0.012, 0.036 and 0.014 dB at tt, ss_cold,
+       ss_hot and ff_cold in the clean-clone run of 7050cf6, after a first
+       attempt with a 1.83 us hold at -15 dBm had held ss_hot by 0.0002 dB
+       (design note on level errors read from unsettled windows).
      - own row level_window_drift on the loop bench, at most 0.05 dB
    * - V8
      - Five slips of the measurements passed every test, and smallstep_post

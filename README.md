@@ -35,7 +35,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the ports, the operat
 
 Corners are tt (3.6 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_cold (4.2 V, -40 C), with the high passive corners at ss and the low ones at ff. Rows with a mismatch set run 20 fixed-seed samples at tt. "Extracted" means that detcore is the extraction of its layout and every other block its schematic, as in every bench of the whole circuit. The full list of what is not met or not built is `signoff/pending`.
 
-The committed datasheet is from the clean-clone CI run of commit ce4d71c (`bash .ci/run`, 50 min 56 s of wall time and 228 min 57 s of CPU time on 8 cores), which ended with `SIGNOFF PASS detcore` and `SIGNOFF PASS andpowerloop`. Its figures are the same as those of the runs of 5fb8034, 79ba9f4, 1de03bd and fd11e1e. The third harmonic misses its stretch limit at ff_cold (-22.0 dBc), and every other row is met.
+The committed datasheet is from the clean-clone CI run of commit 7050cf6 (`bash .ci/run`, 49 min 5 s of wall time and 243 min 2 s of CPU time on 8 cores), which ended with `SIGNOFF PASS detcore` and `SIGNOFF OPEN andpowerloop`. The one binding row open is offset_before_sigma, whose fixed set of 20 mismatch samples reads 2.30 mV against 2.2 mV since the detector fingers were redrawn (design note on the offset sample set). The third harmonic misses its stretch limit at ff_cold (-22.0 dBc), and every other row is met.
 
 The step and maxout benches run the core of the circuit without the logic, with the logic's levels after calibration held by the bench and the trim at its reset code (design note on CI over its CPU budget). Maxout starts with the integrator at its rail and the set level above full scale (design note on the full-scale reading). The loop and startcal benches run the logic through d_cosim. `make loopgain` steps the set level by 0.5 dB at -10 and +10 dBm on the core with the logic's levels held, at 16 points an RF period, and reads the crossover from the 63% time and the equivalent phase margin from the overshoot of a second-order loop. Its run at 9e8a15a (detcore extracted, before the detector fingers were redrawn, which moved the detector's sensitivity by about 1%) gave:
 
@@ -48,7 +48,7 @@ The step and maxout benches run the core of the circuit without the logic, with 
 
 The crossover spans 0.72 to 3.33 MHz against the 0.7 to 3.2 MHz planned, and the slowest corner still settles its 3 dB steps in 0.30 us (step bench). Under the simulator's own step control the same steps read up to 18.5% overshoot, so the bench keeps the fixed step.
 
-CPU time is not within its budget of 150 minutes after three attempts. The run of 5fb8034 printed 218 min 58 s of CPU time (`CI CPU time`, user and system of every process), that of 79ba9f4 198 min 44 s, that of 1de03bd 201 min 23 s and that of fd11e1e 185 min 53 s. The runs of 1de03bd, 79ba9f4 and 5fb8034 simulate the same benches and faults, and the sign-off's own timing of its spec check read 1810 s in the run of 1de03bd and 1948 s in that of 5fb8034, so the same work spread by 8 to 10% between runs. Nothing else ran on the machine during the run of 5fb8034, and only light work (the measurement tests and a few short block simulations) during the other two. About half of the rise since fd11e1e is the planted circuit fault that 1de03bd added, whose check reruns the model bench (7.5 CPU-minutes in the run of fd11e1e), and the rest was not traced. The datasheet, added with 79ba9f4, takes about 10 CPU-seconds, paid for by shorter test records in the measurement tests (about 18 s less). In the run of fd11e1e the bench runs summed 179 minutes of wall time with about 10 runs at once: 67 in the four loop runs, 43 in step, 25 in startcal, 19 in maxout, 8 in the model bench, 6 in detector and 3 in the flow. The RF benches need their holds for the slowest corner and 12 to 128 points an RF period for their figures, at about 10 ms a time point for the whole core (design note on CI over its CPU budget).
+CPU time is not within its budget of 150 minutes. The run of 7050cf6 printed 243 min 2 s of CPU time (`CI CPU time`, user and system of every process), against 228 min 57 s for ce4d71c and 185 min 53 s for fd11e1e; runs of the same work have spread by 8 to 10% on this machine. The settled level windows (V7) lengthened the loop's holds, and the four loop runs took 100 minutes of wall time in the run of 7050cf6 against 74 in that of ce4d71c. Part of that is paid back: the loop's calibration and startcal run under coarser step ceilings, maxout ends 0.1 us sooner and the step bench starts its burst 0.18 us sooner, which took startcal from 32 to 26 minutes and maxout from 22 to 19. The other bench runs summed 45 minutes in step, 11 in the model bench, 8 in detector, 6 in biasgen and 4 in the flow. The RF benches need their holds for the slowest corner and 12 to 128 points an RF period for their figures, at about 10 ms a time point for the whole core (design note on CI over its CPU budget).
 
 ## Crossed corners
 

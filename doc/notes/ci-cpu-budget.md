@@ -28,3 +28,5 @@ Single runs at tt after these changes under `signoff sim`, on an 8-core machine 
 The clean-clone run of 611a9b4, which carries attempt 3, printed 192 min 36 s of CPU time and 31 min 9 s of wall time on 8 cores, with other work on the machine. Its four loop runs took 20 to 24 minutes of wall time each, against 60 to 64 before. The budget stays unmet after three attempts. What is left is set by the rows themselves: the RF benches hold each level for as long as ss_hot needs to settle (0.7 to 0.9 us, about 3,500 RF periods in the loop), at the points an RF period that their figures need (12 to 15 in loop, 16 in step, 32 in maxout for H3, 128 in detector), and every time point of the whole core costs about 10 ms.
 
 The logic's testbench, the flow and the model bench came after attempt 3. The clean-clone run of fd11e1e, which carries them, printed 185 min 53 s of CPU time and 31 min 25 s of wall time on 8 cores. The flow took 2.8 minutes and the model bench 7.5 minutes of it.
+
+The settled level windows of the review of the landed specification (V7) lengthened the loop's holds to 0.95, 0.90, 1.21 and 2.28 us, about 30% more RF time points in each loop run (design note on level errors read from unsettled windows). The same change paid back what the figures allowed: the loop's calibration runs under a 100 ns step ceiling instead of 20 ns (about 7,800 time points before RF instead of 15,100), startcal under 200 ns instead of 100 ns (11% fewer points, figures within 1.1 uV), maxout ends at 0.4 us instead of 0.5 us (figures within 0.01 dB and 1 mV) and the step bench starts its burst 0.18 us sooner (figures within 0.002 dB and 0.002 us). The clean-clone run of 7050cf6 printed 243 min 2 s of CPU time and 49 min 5 s of wall time on 8 cores, against 228 min 57 s for ce4d71c. Its bench runs summed 100 minutes of wall time in the four loop runs (74 in ce4d71c), 45 in step (46), 26 in startcal (32), 19 in maxout (22), 11 in the model bench, 8 in detector and 6 in biasgen, which now drives off through the distributor (3 before). The budget stays unmet.

@@ -16,3 +16,5 @@ Single `signoff sim` runs of the loop bench with these holds (detcore extracted)
 The level errors in brackets are those of ce4d71c. The row is met at every corner after this attempt, closest at ss_hot at -15 dBm. Every other figure of the bench stays within its limit. Each run has about 22% more time points, and they took 23 to 29 minutes of wall time with seven to nine simulations on the machine. The maxout bench ends 0.1 us sooner and the step bench starts its burst 0.18 us sooner to pay for part of it (design note on CI over its CPU budget).
 
 The clean-clone run of a4e7bcb, with the detector fingers redrawn (about 1% less sensitivity), read 0.038, 0.028, 0.0498 and 0.014 dB at tt, ss_cold, ss_hot and ff_cold, all at -15 dBm. At ss_hot the -15 dBm level was still falling with a time constant of about 0.55 us, 0.17 dB from its final value at the start of the window, so the row held by 0.0002 dB. At tt the output had settled to within a few hundredths, but the per-period level at -15 dBm scatters by about ±0.03 dB between 50 ns windows under the simulator's own step control, and that scatter made most of its figure. Attempt 2 lengthens the -15 dBm hold to 2.28 us, which by the same time constant brings the tail at ss_hot to about 0.02 dB. It adds about 400 RF periods, some 5,000 time points, to each loop run.
+
+The clean-clone run of 7050cf6, which carries attempt 2, reads 0.021, 0.012, 0.036 and 0.014 dB at tt, ss_cold, ss_hot and ff_cold. At ss_hot the worst windows are now those of 0 and -10 dBm (0.036 dB each), and -15 dBm reads 0.018 dB. The level errors at -15 dBm read +0.63, -0.55, +0.51 and +0.85 dB.
