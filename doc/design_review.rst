@@ -262,7 +262,7 @@ from the sign-off run named in the README unless a run is named here.
      - major
      - As T2. The lowest range is 14 kohm with its switches against 1.6 pF.
        The small-step runs read a crossover of 0.72 MHz at -10 dBm at
-       ss_hot, the slowest corner, and 3.33 MHz with 64.1 degrees of
+       ss_hot, the slowest corner, and 3.26 MHz with 64.4 degrees of
        equivalent phase margin at +10 dBm at ff_cold, the fastest (make
        loopgain, extracted detcore, V9).
      - step rows at both ends and every corner; make loopgain
@@ -389,13 +389,13 @@ V13 are its faults. V3 to V6 are not built yet and stand in the pending list.
      - The target runs the small-step bench at the four corners, on the
        core with the logic's levels held and at 16 points an RF period,
        because the simulator's own step control read up to 18.5% overshoot.
-       At 9e8a15a (detcore extracted, before V2's redraw) the crossover reads 0.72 to
-       2.81 MHz at -10 dBm and 0.97 to 3.33 MHz at +10 dBm, with 60.2 to
-       71.3 degrees of equivalent phase margin (README). At the highest
-       crossover, 3.33 MHz at +10 dBm at ff_cold, the poles that the model
-       bench fits at tt (detector filter 54 MHz, biasgen gate node 24.6 MHz,
-       tuned load 143 MHz) cost 12.5 degrees together against the 30
-       budgeted, and the small step there reads 64.1 degrees (W4).
+       On a fresh clone of 7050cf6 (detcore extracted) the crossover reads
+       0.72 to 2.70 MHz at -10 dBm and 0.97 to 3.26 MHz at +10 dBm, with
+       62.2 to 71.1 degrees of equivalent phase margin (README). At the
+       highest crossover, 3.26 MHz at +10 dBm at ff_cold, the poles that the
+       model bench fits at tt (detector filter 54 MHz, biasgen gate node
+       24.6 MHz, tuned load 143 MHz) cost 12.3 degrees together against the
+       30 budgeted, and the small step there reads 64.4 degrees (W4).
      - make loopgain
    * - V10
      - forward_recovery was timed from an ideal 2 ns edge on the clamp node.
