@@ -202,20 +202,26 @@ proc gate::number {text} {
     return [expr {double($value)}]
 }
 
-proc gate::read_lines {path} {
+# a whole text file; what names it in the error when it is missing
+proc gate::read_text {path what} {
     if {![file readable $path]} {
-        error "gate: no netlist $path"
+        error "gate: no $what $path"
     }
     set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc gate::read_lines {path} {
     set lines {}
-    foreach line [split [read $channel] \n] {
+    foreach line [split [read_text $path netlist] \n] {
         if {[string match +* $line] && [llength $lines]} {
             lset lines end "[lindex $lines end] [string range $line 1 end]"
         } else {
             lappend lines $line
         }
     }
-    close $channel
     return $lines
 }
 
@@ -245,12 +251,7 @@ proc gate::mos {line} {
 
 # kit resistances (extract section of sky130A.tech): poly in ohm a square, licon and mcon in ohm a cut
 proc gate::kit {tech variant} {
-    if {![file readable $tech]} {
-        error "gate: no technology file $tech"
-    }
-    set channel [open $tech]
-    set text [read $channel]
-    close $channel
+    set text [read_text $tech "technology file"]
 
     set values [dict create]
     set current {}
@@ -283,12 +284,7 @@ proc gate::kit {tech variant} {
 
 # the magic extraction variant of the run's resistor and capacitor corner
 proc gate::variant {deck} {
-    if {![file readable $deck]} {
-        error "gate: no deck $deck"
-    }
-    set channel [open $deck]
-    set text [read $channel]
-    close $channel
+    set text [read_text $deck deck]
     if {![regexp {rescap/res_(typical|high|low)__cap_(typical|high|low)} $text -> res cap]} {
         error "gate: no resistor and capacitor corner in $deck"
     }
