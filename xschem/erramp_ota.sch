@@ -84,13 +84,13 @@ C {lab_pin.sym} 340 440 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 340 410 0 1 {name=l48 lab=tailn}
 C {lab_pin.sym} 340 470 0 1 {name=l49 lab=vss}
 T {40 uA} 370 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 440 0 0 {name=MN1 L=2 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 640 440 0 0 {name=MN1 L=2 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 440 0 0 {name=l50 lab=inm}
 C {lab_pin.sym} 660 440 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 660 410 0 1 {name=l52 lab=fold1}
 C {lab_pin.sym} 660 470 0 1 {name=l53 lab=tailn}
-T {area for offset, carries the input above 0.9 V; two fingers halve the drain junction} 690 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 440 0 0 {name=MN2 L=2 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {area for offset: 32/2 halves the pair's share of the loop offset at the 1.45 V of calibration; carries the input above 0.9 V; four fingers share their drains} 690 430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 440 0 0 {name=MN2 L=2 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 940 440 0 0 {name=l54 lab=inp}
 C {lab_pin.sym} 980 440 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 980 410 0 1 {name=l56 lab=fold2}
@@ -174,15 +174,15 @@ C {lab_pin.sym} 660 1320 0 1 {name=l111 lab=vdd}
 C {lab_pin.sym} 660 1290 0 1 {name=l112 lab=vdd}
 C {lab_pin.sym} 660 1350 0 1 {name=l113 lab=vctrl}
 T {160 uA} 690 1310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 960 1320 0 0 {name=RZ W=1.41 L=16 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 960 1320 0 0 {name=RZ W=1.41 L=12 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 960 1290 0 1 {name=l114 lab=stage1}
 C {lab_pin.sym} 960 1350 0 1 {name=l115 lab=zero}
 C {lab_pin.sym} 940 1320 0 0 {name=l116 lab=vss}
-T {3.7 kohm, zero in the left half plane} 990 1310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 1320 0 0 {name=CC model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+T {2.8 kohm, zero in the left half plane for the larger CC} 990 1310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 1320 0 0 {name=CC model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1280 1290 0 1 {name=l117 lab=zero}
 C {lab_pin.sym} 1280 1350 0 1 {name=l118 lab=vctrl}
-T {Miller, 0.3 pF} 1310 1310 0 0 0.2 0.2 {}
+T {Miller, 0.53 pF: the 32/2 pair raises the first stage gm, and with 0.3 pF and 3.7 kohm it had 43 degrees at ss_cold} 1310 1310 0 0 0.2 0.2 {}
 T {park switches} 0 1460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 1540 0 0 {name=S1N L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 300 1540 0 0 {name=l119 lab=parkb}
