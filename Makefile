@@ -53,11 +53,15 @@ mismatch: all
 	@mkdir -p build/runs
 	$(SIM) startcal comparator --corner tt --samples 20 --out build/signoff/mismatch | tee build/runs/mismatch.txt
 
+# at most four simulations at once: eight runs on eight cores took 41% more CPU time each than one
+# run alone, four took 13% more (detector bench at tt), and the CPU budget is for a two-core machine
+CHECK_JOBS := $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
+
 check: all test
 	@mkdir -p build/signoff
 	tclsh scripts/datasheet.tcl revision $(CURDIR) > build/signoff/revision
-	signoff run $(CORE_CONFIG)
-	signoff run $(CONFIG)
+	signoff run $(CORE_CONFIG) -j $(CHECK_JOBS)
+	signoff run $(CONFIG) -j $(CHECK_JOBS)
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
