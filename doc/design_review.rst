@@ -335,8 +335,11 @@ V13 are its faults. V3 to V6 are not built yet and stand in the pending list.
        detector fingers). The 18 added finger instances re-deal the fixed
        mismatch draws, and the new set of 20 samples reads 2.30 mV of
        offset_before_sigma against 2.2 mV (1.44 mV on the first drawing);
-       over 40 samples the two drawings read 1.89 and 1.75 mV, and the row
-       stands in the pending list (design note on the offset sample set).
+       over 40 samples the two drawings read 1.89 and 1.75 mV. The error
+       amplifier's input pair was then enlarged from 16/2 to 32/2, with a
+       larger Miller capacitor for its phase margin, and the set reads
+       2.04 mV (1.68 mV over 40 samples, startcal at tt on 208637b), so the
+       row is met (design note on the offset sample set).
      - detector bench on the extracted core with the gate resistance added,
        at tt and ss_hot before and after the redraw; detector_sensitivity
    * - V3

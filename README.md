@@ -52,7 +52,7 @@ CPU time is not within its budget of 150 minutes. The run of 7050cf6 printed 243
 
 ## Crossed corners
 
-The block benches also ran once at the crossings that the specification's ranges allow beyond the locked corners (`make crossed`, configuration `benches/crossed.toml`, outside CI). The figures below are from `make crossed` on this revision (9e8a15a with the startup, biasgen and maxout benches as committed), with detcore extracted and every other block its schematic. The detector and trim DAC rows were rerun at the crossings after the detector fingers were redrawn (f71ffb6), and the startup rows are from the drawing before.
+The block benches also ran once at the crossings that the specification's ranges allow beyond the locked corners (`make crossed`, configuration `benches/crossed.toml`, outside CI). The figures below are from `make crossed` on this revision (9e8a15a with the startup, biasgen and maxout benches as committed), with detcore extracted and every other block its schematic. The detector and trim DAC rows were rerun at the crossings after the detector fingers were redrawn (f71ffb6), and the startup rows are from the drawing before. The error amplifier row is from `signoff sim build/crossed/crossed.toml erramp` on 208637b, after its input pair was enlarged for the loop offset (design note on the offset sample set).
 
 | corner | process | temperature | resistors and capacitors | battery |
 |---|---|---|---|---|
@@ -69,7 +69,7 @@ The block benches also ran once at the crossings that the specification's ranges
 |---|---|---|---|---|---|---|---|---|---|
 | detector output at -10 dBm (mV) | >= 4 | 5.36 | 4.12 | 4.41 | **3.38** | 4.38 | **3.34** | 5.40 | 4.16 |
 | trim step (mV) | 0.3 to 0.5 | 0.415 | 0.443 | 0.316 | 0.336 | 0.311 | 0.332 | 0.421 | 0.448 |
-| error amplifier phase margin (deg) | >= 60 | 77.3 | 84.6 | 74.4 | 75.1 | 70.6 | 72.2 | 79.9 | 87.5 |
+| error amplifier phase margin (deg) | >= 60 | 91.6 | 91.0 | 84.4 | 80.0 | 81.3 | 78.8 | 95.0 | 92.1 |
 | comparator offset, one sample (mV) |  | 2.89 | 2.88 | -3.11 | 3.87 | 2.89 | 2.88 | -3.11 | 3.87 |
 | start-up bias ratio | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
 | start-up bias over its 3.5 uA design value (own row) | 0.6 to 1.4 | 0.75 | 1.00 | 1.01 | 1.34 | 1.02 | 1.36 | 0.74 | 0.99 |
