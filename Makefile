@@ -125,3 +125,34 @@ crossed: all
 
 clean:
 	rm -rf build
+
+# noise estimates from .noise, outside CI. The amplitude bench holds the control current that the
+# model bench's forward law gives for +10 dBm at the same corner, so the model bench runs first
+# where its log is missing, about ten minutes a corner. The residual is the worst of the last
+# 20-sample mismatch run at tt (make mismatch).
+NOISE_CORNERS := tt ss_hot
+NOISE_RESIDUAL_MV := 0.188
+NOISE_SIM := signoff sim build/noise/noise.toml
+
+build/noise/law_%.log: $(CELLS:%=build/xschem/%.spice)
+	@mkdir -p build/noise
+	$(SIM) model --corner $* --out build/signoff/noise/model_$* > build/noise/model_$*.txt 2>&1
+	cp build/signoff/noise/model_$*/spec/model/$*/command.log $@
+
+.PHONY: noise
+noise: all $(NOISE_CORNERS:%=build/noise/law_%.log)
+	@mkdir -p build/noise build/runs
+	cp benches/noise.toml build/noise/noise.toml
+	status=0; \
+	for corner in $(NOISE_CORNERS); do \
+		$(NOISE_SIM) calnoise --corner $$corner --samples 0 --out build/signoff/noise/cal_$$corner \
+			> build/noise/cal_$$corner.txt 2>&1 || status=1; \
+		current=$$(tclsh scripts/noise_post.tcl target build/noise/law_$$corner.log) && \
+		$(NOISE_SIM) amnoise --corner $$corner --samples 0 --at itarget=$$current \
+			--out build/signoff/noise/am_$$corner > build/noise/am_$$corner.txt 2>&1 || status=1; \
+		cat build/noise/cal_$$corner.txt build/noise/am_$$corner.txt; \
+	done; \
+	tclsh scripts/noise_post.tcl report $(NOISE_RESIDUAL_MV) \
+		"$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . || echo ' with local changes')" \
+		$(NOISE_CORNERS) > build/runs/noise.md || status=1; \
+	echo "build/runs/noise.md written"; exit $$status
