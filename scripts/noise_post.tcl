@@ -10,6 +10,7 @@ set amplitude [expr {sqrt(2 * 50 * 10e-3)}]
 set window 30e-6
 set calibration 208e-6
 set offset 20e6
+set block_names {xdet detcore xamp "error amplifier" xcmp comparator xdist distributor xset "set-level source"}
 
 proc spectrum {folder name columns} {
     set rows [measure::read_table [file join $folder $name] $columns]
@@ -202,7 +203,14 @@ switch -- $mode {
         }
         puts ""
         foreach corner $corners {
-            puts "Shares of the decision variance at $corner: [join [lmap {name value} [dict get $shares $corner] {format "%s %.1f%%" [string range $name 6 end-4] $value}] {, }]."
+            set words [lmap {name value} [dict get $shares $corner] {
+                set block [string range $name 6 end-4]
+                if {[dict exists $::block_names $block]} {
+                    set block [dict get $::block_names $block]
+                }
+                format "%s %.1f%%" $block $value
+            }]
+            puts "Shares of the decision variance at $corner: [join $words {, }]."
         }
 
         puts "\n## Output amplitude noise at 20 MHz offset, +10 dBm\n"

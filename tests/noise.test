@@ -174,4 +174,8 @@ test post-target-missing {a model log without the law gives no target} -body {
     post target [file join $cases model_command.log]
 } -returnCodes error -match glob -result {*no forward law*}
 
+test post-report-missing {the report fails for a corner that has no runs} -body {
+    post report 0.188 test no_such_corner
+} -returnCodes error -match glob -result {*no file*cal_no_such_corner*}
+
 cleanupTests
