@@ -46,8 +46,8 @@ xdriva vbat 0 rfinp rfinn gpa gna off dpa dna driver
 xdrivb vbat 0 rfinp rfinn gpb gnb off dpb dnb driver
 xcomb vbat 0 dpa dna dpb dnb rfout combiner
 
-* a noiseless servo on vdet holds the control current of path A at itarget and opens below 0.1 Hz.
-* It carries vrep - vdet as a low-passed copy, so that its own gain acts on microvolts only.
+* a noiseless servo on vdet holds the control current of path A at itarget and opens below 0.1 Hz,
+* with vrep - vdet carried as a low-passed copy so that its own gain acts on microvolts only
 eservo vdet_amp vdet sum 0 1
 eoffset offset 0 vrep vdet 1
 loffset offset offset_dc 1e9
