@@ -125,3 +125,32 @@ crossed: all
 
 clean:
 	rm -rf build
+
+# application conditions (balun centre tap, IBIAS tolerance, supply ramps and order, set inputs), outside CI
+CONDITIONS_SIM := signoff sim build/conditions/conditions.toml
+RAMPS := 100n,200n,500n,1u,2u,10u
+IBIAS_SCALES := 0.94,0.95,1,1.05,1.1,1.15
+
+.PHONY: conditions
+conditions: all
+	@mkdir -p build/conditions build/runs
+	cp benches/conditions.toml build/conditions/conditions.toml
+	status=0; \
+	$(CONDITIONS_SIM) step step_tap --corner ff_cold --samples 0 -j 2 \
+		--out build/signoff/conditions/tap > build/conditions/tap.txt 2>&1 || status=1; \
+	$(CONDITIONS_SIM) trimdac_ibias --corner ff_cold,ss_hot --at ibias_scale=$(IBIAS_SCALES) -j 2 \
+		--out build/signoff/conditions/ibias > build/conditions/ibias.txt 2>&1 || status=1; \
+	$(CONDITIONS_SIM) startup_ramp --corner $(CORNERS) --at bat_ramp=$(RAMPS) --at vdd_first=0,1 -j 2 \
+		--out build/signoff/conditions/ramps > build/conditions/ramps.txt 2>&1 || status=1; \
+	$(CONDITIONS_SIM) setinput --corner $(CORNERS) -j 2 \
+		--out build/signoff/conditions/setinput > build/conditions/setinput.txt 2>&1 || status=1; \
+	{ echo "# Application conditions"; echo; \
+		echo "Revision $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . || echo ' with local changes'), detcore extracted."; \
+		for part in "tap step step_tap" "ibias trimdac_ibias" "ramps startup_ramp" "setinput setinput"; do \
+			set -- $$part; log=build/conditions/$$1.txt; shift; \
+			echo; echo "## $$*"; echo; \
+			tclsh scripts/conditions_table.tcl $$log $$* || status=1; \
+			echo '```'; cat $$log; echo '```'; \
+		done; \
+	} > build/runs/conditions.md; \
+	echo "build/runs/conditions.md written"; exit $$status
