@@ -138,6 +138,8 @@ conditions: all
 	status=0; \
 	$(CONDITIONS_SIM) step step_tap --corner ff_cold --samples 0 -j 2 \
 		--out build/signoff/conditions/tap > build/conditions/tap.txt 2>&1 || status=1; \
+	$(CONDITIONS_SIM) smallstep smallstep_tap --corner ff_cold --samples 0 -j 2 \
+		--out build/signoff/conditions/looptap > build/conditions/looptap.txt 2>&1 || status=1; \
 	$(CONDITIONS_SIM) trimdac_ibias --corner ff_cold,ss_hot --at ibias_scale=$(IBIAS_SCALES) -j 2 \
 		--out build/signoff/conditions/ibias > build/conditions/ibias.txt 2>&1 || status=1; \
 	$(CONDITIONS_SIM) startup_ramp --corner $(CORNERS) --at bat_ramp=$(RAMPS) --at vdd_first=0,1 -j 2 \
@@ -146,7 +148,7 @@ conditions: all
 		--out build/signoff/conditions/setinput > build/conditions/setinput.txt 2>&1 || status=1; \
 	{ echo "# Application conditions"; echo; \
 		echo "Revision $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . || echo ' with local changes'), detcore extracted."; \
-		for part in "tap step step_tap" "ibias trimdac_ibias" "ramps startup_ramp" "setinput setinput"; do \
+		for part in "tap step step_tap" "looptap smallstep smallstep_tap" "ibias trimdac_ibias" "ramps startup_ramp" "setinput setinput"; do \
 			set -- $$part; log=build/conditions/$$1.txt; shift; \
 			echo; echo "## $$*"; echo; \
 			tclsh scripts/conditions_table.tcl $$log $$* || status=1; \
