@@ -128,6 +128,8 @@ The project needs the tools of its machine: ngspice 45 with the XSPICE code mode
 | `make layout` | draws detcore with `layout/detcore.tcl` in Magic, then runs `signoff run` on `signoff/detcore.toml` (DRC, LVS, extraction, the detector row on the extracted core) |
 | `make crossed` | the block benches at the crossed corners of `benches/crossed.toml`, outside CI; table in `build/runs/crossed.md`, and an error exit when a row is missed at a crossing |
 | `make loopgain` | 0.5 dB set steps at -10 and +10 dBm at every corner for the loop's crossover and phase margin, outside CI |
+| `make noise` | the decision noise of the calibration and the control path's amplitude noise at 20 MHz offset, estimated from .noise at tt and ss_hot (`NOISE_CORNERS` for others), outside CI; table in `build/runs/noise.md` |
+| `make conditions` | the application conditions outside CI: the step and small-step benches at ff_cold with the balun centre tap grounded beside floating, the trim DAC at IBIAS from -6 to +15% at ff_cold and ss_hot, battery ramps of 100 ns to 10 us in both supply orders at every corner, and the set inputs' resistance; tables in `build/runs/conditions.md` |
 | `make logic` | the self-checking testbench of cal_sar and the reset test in Icarus |
 | `make flow` | cal_sar through the OpenROAD flow, with violations and the worst setup and hold slack of both corners |
 | `make model` | the model bench at tt: block simulations, the fitted model against a closed-loop transistor run and the modelled GSM bursts; prints the model's levels beside the transistors' |
