@@ -262,9 +262,9 @@ from the sign-off run named in the README unless a run is named here.
      - major
      - As T2. The lowest range is 14 kohm with its switches against 1.6 pF.
        The small-step runs read a crossover of 0.72 MHz at -10 dBm at
-       ss_hot, the slowest corner, and 3.26 MHz with 64.4 degrees of
+       ss_hot, the slowest corner, and 3.33 MHz with 64.9 degrees of
        equivalent phase margin at +10 dBm at ff_cold, the fastest (make
-       loopgain, extracted detcore, V9).
+       loopgain on 92709c1, extracted detcore, V9).
      - step rows at both ends and every corner; make loopgain
    * - T10
      - The extracted core puts every unit finger, DAC unit and dummy into the
@@ -295,7 +295,7 @@ Review of the landed specification
 The landed design, with every binding row met at the four corners, was
 reviewed by reading its netlists, layout script, logic, benches, measurements
 and documents, by a fresh-clone CI run and by extra closed-loop runs. V1 to
-V13 are its faults. V3 to V6 are not built yet and stand in the pending list.
+V13 are its faults. V3 and V4 are not built yet, V5 is built and V6 in part, and what is left stands in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -356,15 +356,31 @@ V13 are its faults. V3 to V6 are not built yet and stand in the pending list.
    * - V5
      - No noise figure exists.
      - major
-     - Not built yet (pending noise_estimates).
-     - .noise estimates in the datasheet
+     - Built as make noise (benches calnoise and amnoise), outside CI.
+       On cdd6f24 at the four corners the 3 sigma decision noise is 0.042
+       to 0.048 mV, so the worst residual of the 20-sample set with it is
+       at most 0.236 mV against 0.5 mV, and the control path's AM noise at
+       20 MHz offset at +10 dBm is -139.2 to -143.2 dBc/Hz. The poly
+       resistors make 1.0000 of 4kTR. The figures are in the datasheet
+       (design note on the noise estimates).
+     - make noise
    * - V6
      - The benches assume a floating balun centre tap, an exact IBIAS, a
        100 ohm set-level source and slow supply ramps, and no document
        states them.
      - major
-     - Not built yet (pending application_conditions).
-     - runs at the worst corner for each condition
+     - Built in part as make conditions, outside CI, on 5a316f8 and
+       82dae80. A grounded centre tap holds the step rows at ff_cold and
+       costs 3 to 4 degrees of equivalent phase margin (58.4 degrees at
+       -10 dBm). IBIAS may lie from 9.5 to 11.0 uA (the trim step reads
+       0.3001 mV at 9.5 uA at ff_cold). VBAT may rise from 0 V in 1 us or
+       more with VBAT first (516 mV of gate peak at 100 ns, ff_cold) and in
+       100 ns or more with VDD first. Each set input presents 4.03 to 5.61
+       kohm to VCM. The datasheet states each condition (design notes on
+       the battery ramp and on the trim step against IBIAS). The supply
+       currents, the RF drive range and the burst above full scale are
+       listed under application_conditions.
+     - make conditions
    * - V7
      - At ss_hot the loop bench read its level windows on a tail, drifting
        0.15 to 0.35 dB across the 0.3 us window.
@@ -392,13 +408,15 @@ V13 are its faults. V3 to V6 are not built yet and stand in the pending list.
      - The target runs the small-step bench at the four corners, on the
        core with the logic's levels held and at 16 points an RF period,
        because the simulator's own step control read up to 18.5% overshoot.
-       On a fresh clone of 7050cf6 (detcore extracted) the crossover reads
-       0.72 to 2.70 MHz at -10 dBm and 0.97 to 3.26 MHz at +10 dBm, with
-       62.2 to 71.1 degrees of equivalent phase margin (README). At the
-       highest crossover, 3.26 MHz at +10 dBm at ff_cold, the poles that the
-       model bench fits at tt (detector filter 54 MHz, biasgen gate node
-       24.6 MHz, tuned load 143 MHz) cost 12.3 degrees together against the
-       30 budgeted, and the small step there reads 64.4 degrees (W4).
+       On 92709c1, with the larger error amplifier pair (detcore
+       extracted), the crossover reads 0.72 to 2.65 MHz at -10 dBm and 0.97
+       to 3.33 MHz at +10 dBm, with 61.6 to 71.1 degrees of equivalent phase
+       margin (README; 0.72 to 3.26 MHz and 62.2 to 71.1 degrees on a fresh
+       clone of 7050cf6). At the highest crossover, 3.33 MHz at +10 dBm at
+       ff_cold, the poles that the model bench fits at tt (detector filter
+       54 MHz, biasgen gate node 24.6 MHz, tuned load 143 MHz) cost 12.6
+       degrees together against the 30 budgeted, and the small step there
+       reads 64.9 degrees (W4).
      - make loopgain
    * - V10
      - forward_recovery was timed from an ideal 2 ns edge on the clamp node.

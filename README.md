@@ -37,16 +37,16 @@ Corners are tt (3.6 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and f
 
 The committed datasheet is from the clean-clone CI run of commit 7050cf6 (`bash .ci/run`, 49 min 5 s of wall time and 243 min 2 s of CPU time on 8 cores), which ended with `SIGNOFF PASS detcore` and `SIGNOFF OPEN andpowerloop`. The one binding row open is offset_before_sigma, whose fixed set of 20 mismatch samples reads 2.30 mV against 2.2 mV since the detector fingers were redrawn (design note on the offset sample set). The third harmonic misses its stretch limit at ff_cold (-22.0 dBc), and every other row is met.
 
-The step and maxout benches run the core of the circuit without the logic, with the logic's levels after calibration held by the bench and the trim at its reset code (design note on CI over its CPU budget). Maxout starts with the integrator at its rail and the set level above full scale (design note on the full-scale reading). The loop and startcal benches run the logic through d_cosim. `make loopgain` steps the set level by 0.5 dB at -10 and +10 dBm on the core with the logic's levels held, at 16 points an RF period, and reads the crossover from the 63% time and the equivalent phase margin from the overshoot of a second-order loop. Its run on a fresh clone of 7050cf6 (detcore extracted) gave:
+The step and maxout benches run the core of the circuit without the logic, with the logic's levels after calibration held by the bench and the trim at its reset code (design note on CI over its CPU budget). Maxout starts with the integrator at its rail and the set level above full scale (design note on the full-scale reading). The loop and startcal benches run the logic through d_cosim. `make loopgain` steps the set level by 0.5 dB at -10 and +10 dBm on the core with the logic's levels held, at 16 points an RF period, and reads the crossover from the 63% time and the equivalent phase margin from the overshoot of a second-order loop. Its run in the working tree of 92709c1 (`make loopgain JOBS=2`, detcore extracted), after the error amplifier's input pair was enlarged, gave:
 
 | corner | crossover at -10 dBm (MHz) | phase margin at -10 dBm (deg) | crossover at +10 dBm (MHz) | phase margin at +10 dBm (deg) |
 |---|---|---|---|---|
-| tt | 1.35 | 66.4 | 1.84 | 69.9 |
-| ss_cold | 1.26 | 62.5 | 1.88 | 66.3 |
-| ss_hot | 0.72 | 67.1 | 0.97 | 71.1 |
-| ff_cold | 2.70 | 62.2 | 3.26 | 64.4 |
+| tt | 1.36 | 67.8 | 1.94 | 69.0 |
+| ss_cold | 1.19 | 61.6 | 1.81 | 66.5 |
+| ss_hot | 0.72 | 67.0 | 0.97 | 71.1 |
+| ff_cold | 2.65 | 62.0 | 3.33 | 64.9 |
 
-The crossover spans 0.72 to 3.26 MHz against the 0.7 to 3.2 MHz planned, and the slowest corner still settles its 3 dB steps in 0.30 us (step bench). Under the simulator's own step control the same steps read up to 18.5% overshoot, so the bench keeps the fixed step.
+The crossover spans 0.72 to 3.33 MHz against the 0.7 to 3.2 MHz planned (0.72 to 3.26 MHz on 7050cf6), and the slowest corner still settles its 3 dB steps in 0.30 us (step bench). Under the simulator's own step control the same steps read up to 18.5% overshoot, so the bench keeps the fixed step.
 
 CPU time is not within its budget of 150 minutes. The run of 7050cf6 printed 243 min 2 s of CPU time (`CI CPU time`, user and system of every process), against 228 min 57 s for ce4d71c and 185 min 53 s for fd11e1e; runs of the same work have spread by 8 to 10% on this machine. The settled level windows (V7) lengthened the loop's holds, and the four loop runs took 100 minutes of wall time in the run of 7050cf6 against 74 in that of ce4d71c. Part of that is paid back: the loop's calibration and startcal run under coarser step ceilings, maxout ends 0.1 us sooner and the step bench starts its burst 0.18 us sooner, which took startcal from 32 to 26 minutes and maxout from 22 to 19. The other bench runs summed 45 minutes in step, 11 in the model bench, 8 in detector, 6 in biasgen and 4 in the flow. The RF benches need their holds for the slowest corner and 12 to 128 points an RF period for their figures, at about 10 ms a time point for the whole core (design note on CI over its CPU budget).
 
