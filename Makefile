@@ -125,3 +125,21 @@ crossed: all
 
 clean:
 	rm -rf build
+
+# level error with the RF drive 3 dB below and above its nominal 0 dBm on the core with the logic
+# held, then at nominal on the same bench for reference, outside CI
+.PHONY: drive
+DRIVE_SIM := signoff sim build/drive/drive.toml drive --corner $(CORNERS) --samples 0 -j 2
+drive: all
+	@mkdir -p build/drive build/runs
+	cp benches/drive.toml build/drive/drive.toml
+	status=0; \
+	$(DRIVE_SIM) --at drive_dbm=-3,3 --out build/signoff/drive/moved > build/drive/moved.txt 2>&1 || status=1; \
+	$(DRIVE_SIM) --at drive_dbm=0 --out build/signoff/drive/nominal > build/drive/nominal.txt 2>&1 || status=1; \
+	{ echo "# RF drive range"; echo; echo "Bench drive, corners $(CORNERS), commit $$(git rev-parse --short HEAD)."; \
+		for part in moved nominal; do \
+			echo; echo "## $$part"; echo; cat build/signoff/drive/$$part/spec/table.md; \
+			echo; echo '```'; cat build/drive/$$part.txt; echo '```'; \
+		done; \
+	} > build/runs/drive.md; \
+	echo "build/runs/drive.md written"; exit $$status

@@ -1,10 +1,11 @@
 * bench sources shared by the closed-loop decks
 
-* 0 dBm available from 50 ohm through an ideal balun of turns ratio n (50 ohm to 50 n^2 ohm
-* differential), written as its Thevenin equivalent with a floating centre tap; the sine starts at trf
-.subckt rf_drive outp outn ratio=1 trf=1u
-vp emfp tap sin(0 {0.3162*ratio} 900e6 {trf})
-vn emfn tap sin(0 {-0.3162*ratio} 900e6 {trf})
+* dbm available from 50 ohm (0 dBm by default) through an ideal balun of turns ratio n (50 ohm to
+* 50 n^2 ohm differential), written as its Thevenin equivalent with a floating centre tap; the sine
+* starts at trf
+.subckt rf_drive outp outn ratio=1 trf=1u dbm=0
+vp emfp tap sin(0 {0.3162*ratio*pwr(10, dbm/20)} 900e6 {trf})
+vn emfn tap sin(0 {-0.3162*ratio*pwr(10, dbm/20)} 900e6 {trf})
 rp emfp outp {25*ratio*ratio}
 rn emfn outn {25*ratio*ratio}
 rtap tap 0 1meg
