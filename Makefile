@@ -133,13 +133,27 @@ DRIVE_SIM := signoff sim build/drive/drive.toml drive --corner $(CORNERS) --samp
 drive: all
 	@mkdir -p build/drive build/runs
 	cp benches/drive.toml build/drive/drive.toml
-	status=0; \
+	commit=$$(git rev-parse --short HEAD); status=0; \
 	$(DRIVE_SIM) --at drive_dbm=-3,3 --out build/signoff/drive/moved > build/drive/moved.txt 2>&1 || status=1; \
 	$(DRIVE_SIM) --at drive_dbm=0 --out build/signoff/drive/nominal > build/drive/nominal.txt 2>&1 || status=1; \
-	{ echo "# RF drive range"; echo; echo "Bench drive, corners $(CORNERS), commit $$(git rev-parse --short HEAD)."; \
+	{ echo "# RF drive range"; echo; echo "Bench drive, corners $(CORNERS), commit $$commit."; \
 		for part in moved nominal; do \
 			echo; echo "## $$part"; echo; cat build/signoff/drive/$$part/spec/table.md; \
 			echo; echo '```'; cat build/drive/$$part.txt; echo '```'; \
 		done; \
 	} > build/runs/drive.md; \
 	echo "build/runs/drive.md written"; exit $$status
+
+# mean VBAT and VDD currents with EN low, with TXEN low after calibration and at +10 dBm, outside CI
+.PHONY: supplies
+supplies: all
+	@mkdir -p build/supplies build/runs
+	cp benches/supplies.toml build/supplies/supplies.toml
+	commit=$$(git rev-parse --short HEAD); status=0; \
+	signoff sim build/supplies/supplies.toml supplies --corner $(CORNERS) --samples 0 -j 2 \
+		--out build/signoff/supplies > build/supplies/supplies.txt 2>&1 || status=1; \
+	{ echo "# Supply currents"; echo; echo "Bench supplies, corners $(CORNERS), commit $$commit."; \
+		echo; cat build/signoff/supplies/spec/table.md; \
+		echo; echo '```'; cat build/supplies/supplies.txt; echo '```'; \
+	} > build/runs/supplies.md; \
+	echo "build/runs/supplies.md written"; exit $$status

@@ -421,6 +421,26 @@ proc measure::segments {times values min_length {tolerance 1e-3}} {
     return $result
 }
 
+# last window of each run of a held marker value above zero: marker value, from and to
+proc measure::marked_windows {times marker window {min_length 0.5e-6}} {
+    set result {}
+    foreach segment [segments $times $marker $min_length] {
+        lassign $segment start end value
+        if {$value < 0.5} {
+            continue
+        }
+        if {$end - $start < $window} {
+            error "measure: marker $value lasts [expr {$end - $start}] s, shorter than the window"
+        }
+        set key [expr {round($value)}]
+        if {[dict exists $result $key]} {
+            error "measure: marker $key is held twice"
+        }
+        dict set result $key [list [expr {$end - $window}] $end]
+    }
+    return $result
+}
+
 # steps between consecutive held set levels above zero: step time, end of the next hold, from and to in dBm
 proc measure::set_steps {times vset min_length} {
     set held [lmap segment [segments $times $vset $min_length] {

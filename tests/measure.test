@@ -401,6 +401,36 @@ test level-errors-disabled {a hold with TXEN low has no level error} -body {
     dict keys [measure::level_errors $series $times $vset $enabled {high 10 low -10} 0.3e-6]
 } -result high
 
+test marked-windows-known {the last window of each held marker, gaps and short runs left out} -body {
+    set times {}
+    set marker {}
+    for {set i 0} {$i <= 300} {incr i} {
+        set t [expr {$i * 10e-9}]
+        lappend times $t
+        lappend marker [expr {$t < 1.0e-6 ? 1 : $t < 1.2e-6 ? 0 : $t < 1.4e-6 ? 3 : 2}]
+    }
+    set windows [measure::marked_windows $times $marker 0.3e-6]
+    lmap key [lsort [dict keys $windows]] {
+        lassign [dict get $windows $key] from to
+        list $key [format %.2f [expr {1e6 * $from}]] [format %.2f [expr {1e6 * $to}]]
+    }
+} -result {{1 0.69 0.99} {2 2.70 3.00}}
+
+test marked-windows-short {a marker held for less than the window fails} -body {
+    set times {0 0.2e-6 0.4e-6 0.6e-6}
+    measure::marked_windows $times {1 1 1 1} 0.7e-6 0.5e-6
+} -returnCodes error -match glob -result {*shorter than the window*}
+
+test marked-windows-twice {a marker held twice fails} -body {
+    set times {}
+    set marker {}
+    for {set i 0} {$i <= 200} {incr i} {
+        lappend times [expr {$i * 10e-9}]
+        lappend marker [expr {$i < 70 ? 1 : $i < 130 ? 2 : 1}]
+    }
+    measure::marked_windows $times $marker 0.3e-6
+} -returnCodes error -match glob -result {*held twice*}
+
 test code-of-order {logic levels read most significant first, with 0.9 V as the threshold} -body {
     list [measure::code_of {1.8 0.0 1.8}] [measure::code_of {0.0 1.8}] [measure::code_of {1.8 0.0}] [measure::code_of {0.91 0.89}]
 } -result {5 1 2 2}

@@ -433,7 +433,97 @@ test biasgen-no-step {a bias that never moves fails} -setup {
 } -returnCodes error -match glob -result {*moved the bias by only*}
 
 # inputs that must stop every bench's script: no record, a header alone, a garbled record
-foreach bench {loop step smallstep biasgen maxout startcal trimdac} {
+# set level (V), output level error (dB) and supply currents (A) in held spans, TXEN from 20 ns
+proc drive_record {folder levels} {
+    set rows {}
+    set step [expr {1.0 / 900e6 / 16}]
+    for {set t 0.0} {$t <= 3.42e-6} {set t [expr {$t + $step}]} {
+        set vset 0.0
+        set amplitude 0.001
+        set ibat 0.002
+        foreach {start end volts error_db} $levels {
+            if {$t >= $start && $t < $end} {
+                set vset $volts
+                set amplitude [expr {$volts * pow(10, $error_db / 20.0)}]
+                set ibat [expr {0.015 * $volts}]
+            }
+        }
+        set txen [expr {$t >= 0.02e-6 ? 1.8 : 0.0}]
+        set idd [expr {1e-3 + 1e-4 * cos(2 * $::pi * 900e6 * $t)}]
+        lappend rows [list $t [expr {$amplitude * sin(2 * $::pi * 900e6 * $t)}] $vset $txen $ibat $idd]
+    }
+    write_rows [file join $folder drive.dat] "time v(rfout) vset v(txen) ibat idd" $rows
+}
+
+test drive-known {level errors, worst, drift and +10 dBm currents of a known record} -setup {
+    set folder [makeDirectory drive_known]
+    drive_record $folder {0.32e-6 1.27e-6 1.0 -0.4 1.29e-6 2.19e-6 0.316228 0.2 2.21e-6 3.42e-6 0.1 0.9}
+} -body {
+    set figures [run_post drive_post.tcl $folder]
+    list [figure $figures err_p10_db] [figure $figures err_0_db] [figure $figures err_m10_db] \
+        [figure $figures worst_err_db] [figure $figures level_window_drift_db] \
+        [figure $figures ibat_p10_ma 1] [figure $figures idd_p10_ma 3]
+} -cleanup {
+    removeDirectory drive_known
+} -result {-0.40 0.20 0.90 0.90 0.00 15.0 1.000}
+
+test drive-missing-level {a record without the 0 dBm level fails} -setup {
+    set folder [makeDirectory drive_missing]
+    drive_record $folder {0.32e-6 1.27e-6 1.0 -0.4 2.21e-6 3.42e-6 0.1 0.9}
+} -body {
+    run_post drive_post.tcl $folder
+} -cleanup {
+    removeDirectory drive_missing
+} -returnCodes error -match glob -result {*level of 0 dBm*}
+
+# supply currents (A) and a marker held in spans, with a 0.5 V carrier on RFOUT in span 4
+proc supplies_record {folder spans {carrier_ripple 0.0}} {
+    set rows {}
+    set step [expr {1.0 / 900e6 / 13}]
+    for {set t 0.0} {$t <= 4.65e-6} {set t [expr {$t + $step}]} {
+        set state 0
+        set ibat 0.0
+        set idd 0.0
+        set amplitude 0.0
+        foreach {start end marker bat dd} $spans {
+            if {$t >= $start && $t < $end} {
+                set state $marker
+                set ibat [expr {$bat * (1 + $carrier_ripple * sin(2 * $::pi * 900e6 * $t))}]
+                set idd $dd
+                if {$marker == 4} {
+                    set amplitude 0.5
+                }
+            }
+        }
+        lappend rows [list $t [expr {$amplitude * sin(2 * $::pi * 900e6 * $t)}] $ibat $idd $state]
+    }
+    write_rows [file join $folder supplies.dat] "time v(rfout) ibat idd v(state)" $rows
+}
+
+test supplies-known {mean currents of each state, whole periods of ripple left out} -setup {
+    set folder [makeDirectory supplies_known]
+    supplies_record $folder {0 0.8e-6 1 1e-5 2e-4 0.801e-6 1.6e-6 2 2e-5 3e-4 1.601e-6 2.4e-6 3 3e-5 4e-4
+        2.401e-6 3.65e-6 4 0.012 5e-4 3.851e-6 4.65e-6 5 4e-5 6e-4} 0.5
+} -body {
+    set figures [run_post supplies_post.tcl $folder]
+    list [figure $figures ibat_enlow_ma 4] [figure $figures idd_enlow_ma 3] [figure $figures ibat_txenlow_ma 4] \
+        [figure $figures idd_txenlow_rf_ma 3] [figure $figures ibat_p10_ma 3] [figure $figures ibat_enlow_rf_ma 4] \
+        [figure $figures idd_enlow_rf_ma 3] [figure $figures window_change_pct 2] [figure $figures pout_p10_dbm 2]
+} -cleanup {
+    removeDirectory supplies_known
+} -result {0.0100 0.200 0.0200 0.400 12.000 0.0400 0.600 0.00 3.98}
+
+test supplies-missing-state {a record without the +10 dBm state fails} -setup {
+    set folder [makeDirectory supplies_missing]
+    supplies_record $folder {0 0.8e-6 1 1e-5 2e-4 0.801e-6 1.6e-6 2 2e-5 3e-4 1.601e-6 2.4e-6 3 3e-5 4e-4
+        3.851e-6 4.65e-6 5 4e-5 6e-4}
+} -body {
+    run_post supplies_post.tcl $folder
+} -cleanup {
+    removeDirectory supplies_missing
+} -returnCodes error -match glob -result {*no state 4*}
+
+foreach bench {loop step smallstep biasgen maxout startcal trimdac drive supplies} {
     test $bench-no-file "a $bench run that wrote nothing fails" -setup {
         set folder [makeDirectory ${bench}_empty]
     } -body {
