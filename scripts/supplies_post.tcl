@@ -10,7 +10,7 @@ set state [measure::column $rows 4]
 
 # 0.3 us is 270 RF periods, and each half a whole number of them
 set window 0.3e-6
-set windows [measure::marked_windows $times $state $window]
+set windows [measure::marked_windows $times $state $window 0.4e-6]
 set states {1 enlow 2 txenlow 3 txenlow_rf 4 p10 5 enlow_rf}
 set changes {}
 foreach {marker name} $states {

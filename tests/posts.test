@@ -480,7 +480,7 @@ test drive-missing-level {a record without the 0 dBm level fails} -setup {
 proc supplies_record {folder spans {carrier_ripple 0.0}} {
     set rows {}
     set step [expr {1.0 / 900e6 / 13}]
-    for {set t 0.0} {$t <= 4.65e-6} {set t [expr {$t + $step}]} {
+    for {set t 0.0} {$t <= 4.05e-6} {set t [expr {$t + $step}]} {
         set state 0
         set ibat 0.0
         set idd 0.0
@@ -502,8 +502,8 @@ proc supplies_record {folder spans {carrier_ripple 0.0}} {
 
 test supplies-known {mean currents of each state, whole periods of ripple left out} -setup {
     set folder [makeDirectory supplies_known]
-    supplies_record $folder {0 0.8e-6 1 1e-5 2e-4 0.801e-6 1.6e-6 2 2e-5 3e-4 1.601e-6 2.4e-6 3 3e-5 4e-4
-        2.401e-6 3.65e-6 4 0.012 5e-4 3.851e-6 4.65e-6 5 4e-5 6e-4} 0.5
+    supplies_record $folder {0 0.8e-6 1 1e-5 2e-4 0.801e-6 1.6e-6 2 2e-5 3e-4 1.601e-6 2.1e-6 3 3e-5 4e-4
+        2.101e-6 3.35e-6 4 0.012 5e-4 3.551e-6 4.05e-6 5 4e-5 6e-4} 0.5
 } -body {
     set figures [run_post supplies_post.tcl $folder]
     list [figure $figures ibat_enlow_ma 4] [figure $figures idd_enlow_ma 3] [figure $figures ibat_txenlow_ma 4] \
@@ -515,8 +515,8 @@ test supplies-known {mean currents of each state, whole periods of ripple left o
 
 test supplies-missing-state {a record without the +10 dBm state fails} -setup {
     set folder [makeDirectory supplies_missing]
-    supplies_record $folder {0 0.8e-6 1 1e-5 2e-4 0.801e-6 1.6e-6 2 2e-5 3e-4 1.601e-6 2.4e-6 3 3e-5 4e-4
-        3.851e-6 4.65e-6 5 4e-5 6e-4}
+    supplies_record $folder {0 0.8e-6 1 1e-5 2e-4 0.801e-6 1.6e-6 2 2e-5 3e-4 1.601e-6 2.1e-6 3 3e-5 4e-4
+        3.551e-6 4.05e-6 5 4e-5 6e-4}
 } -body {
     run_post supplies_post.tcl $folder
 } -cleanup {
