@@ -40,16 +40,17 @@ vstate state 0 pwl(0 1 0.8u 1 0.801u 2 1.6u 2 1.601u 3 2.1u 3 2.101u 4 3.35u 4 3
 xdut vbat vdd 0 rfinp rfinn rfout vsetp vsetn vcm iref a_trim5 a_trim4 a_trim3 a_trim2 a_trim1 a_trim0
 + a_half a_rst a_park a_strobe a_fwd_en cmp andpowerloop_core
 
-* the loop bench's truncation tolerance, 12 to 15 points an RF period, since no level error is read here
+* the loop bench's truncation tolerance, 12 to 15 points an RF period
 .options num_threads=1 klu trtol=5
 .tran 10n 4.05u
 .control
 set wr_singlescale
 set wr_vecnames
-save v(rfout) v(state) i(vbatsrc) i(vddsrc)
+save v(rfout) v(vsetp) v(vsetn) v(state) i(vbatsrc) i(vddsrc)
 run
 let ibat = -i(vbatsrc)
 let idd = -i(vddsrc)
-wrdata supplies.dat v(rfout) ibat idd v(state)
+let vset = v(vsetp) - v(vsetn)
+wrdata supplies.dat v(rfout) ibat idd v(state) vset
 .endc
 .end

@@ -1,12 +1,13 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 set folder [expr {$argc ? [lindex $argv 0] : $env(SIGNOFF_DIR)}]
-set rows [measure::read_table [file join $folder supplies.dat] 5]
+set rows [measure::read_table [file join $folder supplies.dat] 6]
 set times [measure::column $rows 0]
 set rfout [measure::column $rows 1]
 set ibat [measure::column $rows 2]
 set idd [measure::column $rows 3]
 set state [measure::column $rows 4]
+set vset [measure::column $rows 5]
 
 # 0.3 us is 270 RF periods, and each half a whole number of them
 set window 0.3e-6
@@ -32,9 +33,11 @@ foreach {marker name} $states {
 # settled states: change of each mean from the first to the second half of its window
 measure::say window_change_pct [measure::worst_magnitude $changes]
 
-# the held +10 dBm level, and the step density that read it
+# the held +10 dBm level against the set level at the pins, and the step density that read it
 lassign [dict get $windows 4] from to
 set series [measure::period_power $times $rfout 900e6]
-measure::say pout_p10_dbm [measure::dbm [measure::window_power $series $from $to]]
+set pout [measure::dbm [measure::window_power $series $from $to]]
+measure::say pout_p10_dbm $pout
+measure::say err_p10_db [expr {$pout - [measure::set_level_dbm [measure::mean_between $times $vset $from $to]]}]
 set points [expr {[lsearch -sorted -real -bisect $times $to] - [lsearch -sorted -real -bisect $times $from]}]
 measure::say rf_points_per_period [expr {$points / (($to - $from) * 900e6)}]

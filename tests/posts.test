@@ -477,7 +477,7 @@ test drive-missing-level {a record without the 0 dBm level fails} -setup {
 } -returnCodes error -match glob -result {*level of 0 dBm*}
 
 # supply currents (A) and a marker held in spans, with a 0.5 V carrier on RFOUT in span 4
-proc supplies_record {folder spans {carrier_ripple 0.0}} {
+proc supplies_record {folder spans {carrier_ripple 0.0} {drift_per_us 0.0}} {
     set rows {}
     set step [expr {1.0 / 900e6 / 13}]
     for {set t 0.0} {$t <= 4.05e-6} {set t [expr {$t + $step}]} {
@@ -489,15 +489,19 @@ proc supplies_record {folder spans {carrier_ripple 0.0}} {
             if {$t >= $start && $t < $end} {
                 set state $marker
                 set ibat [expr {$bat * (1 + $carrier_ripple * sin(2 * $::pi * 900e6 * $t))}]
+                if {$marker == 2} {
+                    set ibat [expr {$ibat * (1 + $drift_per_us * 1e6 * ($t - $start))}]
+                }
                 set idd $dd
                 if {$marker == 4} {
                     set amplitude 0.5
                 }
             }
         }
-        lappend rows [list $t [expr {$amplitude * sin(2 * $::pi * 900e6 * $t)}] $ibat $idd $state]
+        set vset [expr {$amplitude > 0 ? 1.0 : 0.0}]
+        lappend rows [list $t [expr {$amplitude * sin(2 * $::pi * 900e6 * $t)}] $ibat $idd $state $vset]
     }
-    write_rows [file join $folder supplies.dat] "time v(rfout) ibat idd v(state)" $rows
+    write_rows [file join $folder supplies.dat] "time v(rfout) ibat idd v(state) vset" $rows
 }
 
 test supplies-known {mean currents of each state, whole periods of ripple left out} -setup {
@@ -508,10 +512,21 @@ test supplies-known {mean currents of each state, whole periods of ripple left o
     set figures [run_post supplies_post.tcl $folder]
     list [figure $figures ibat_enlow_ma 4] [figure $figures idd_enlow_ma 3] [figure $figures ibat_txenlow_ma 4] \
         [figure $figures idd_txenlow_rf_ma 3] [figure $figures ibat_p10_ma 3] [figure $figures ibat_enlow_rf_ma 4] \
-        [figure $figures idd_enlow_rf_ma 3] [figure $figures window_change_pct 2] [figure $figures pout_p10_dbm 2]
+        [figure $figures idd_enlow_rf_ma 3] [figure $figures window_change_pct 2] [figure $figures pout_p10_dbm 2] \
+        [figure $figures err_p10_db 2]
 } -cleanup {
     removeDirectory supplies_known
-} -result {0.0100 0.200 0.0200 0.400 12.000 0.0400 0.600 0.00 3.98}
+} -result {0.0100 0.200 0.0200 0.400 12.000 0.0400 0.600 0.00 3.98 -6.02}
+
+test supplies-unsettled {a current still rising by 10% a microsecond changes by 1.4% across its window} -setup {
+    set folder [makeDirectory supplies_unsettled]
+    supplies_record $folder {0 0.8e-6 1 1e-5 2e-4 0.801e-6 1.6e-6 2 2e-5 3e-4 1.601e-6 2.1e-6 3 3e-5 4e-4
+        2.101e-6 3.35e-6 4 0.012 5e-4 3.551e-6 4.05e-6 5 4e-5 6e-4} 0.0 0.1
+} -body {
+    figure [run_post supplies_post.tcl $folder] window_change_pct 2
+} -cleanup {
+    removeDirectory supplies_unsettled
+} -result 1.41
 
 test supplies-missing-state {a record without the +10 dBm state fails} -setup {
     set folder [makeDirectory supplies_missing]
