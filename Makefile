@@ -127,7 +127,8 @@ clean:
 	rm -rf build
 
 # level error with the RF drive 3 dB below and above its nominal 0 dBm on the core with the logic
-# held, then at nominal on the same bench for reference, outside CI
+# held, then at nominal on the same bench for reference, and full scale with the drive 3 dB low,
+# outside CI
 .PHONY: drive
 DRIVE_SIM := signoff sim build/drive/drive.toml drive --corner $(CORNERS) --samples 0 -j 2
 drive: all
@@ -136,8 +137,10 @@ drive: all
 	commit=$$(git rev-parse --short HEAD); status=0; \
 	$(DRIVE_SIM) --at drive_dbm=-3,3 --out build/signoff/drive/moved > build/drive/moved.txt 2>&1 || status=1; \
 	$(DRIVE_SIM) --at drive_dbm=0 --out build/signoff/drive/nominal > build/drive/nominal.txt 2>&1 || status=1; \
-	{ echo "# RF drive range"; echo; echo "Bench drive, corners $(CORNERS), commit $$commit."; \
-		for part in moved nominal; do \
+	signoff sim build/drive/drive.toml maxout --corner $(CORNERS) --samples 0 -j 2 --at drive_dbm=-3 \
+		--out build/signoff/drive/fullscale > build/drive/fullscale.txt 2>&1 || status=1; \
+	{ echo "# RF drive range"; echo; echo "Benches drive and maxout, corners $(CORNERS), commit $$commit."; \
+		for part in moved nominal fullscale; do \
 			echo; echo "## $$part"; echo; cat build/signoff/drive/$$part/spec/table.md; \
 			echo; echo '```'; cat build/drive/$$part.txt; echo '```'; \
 		done; \

@@ -1,7 +1,7 @@
 andpowerloop full-scale output with the set level above reach
 .include ../spice/andpowerloop.spice
 .include sources.spice
-.param vdd=1.8 vbat=3.6
+.param vdd=1.8 vbat=3.6 drive_dbm=0
 
 * supplies and reference current
 vddsrc vdd 0 {vdd}
@@ -9,7 +9,7 @@ vbatsrc vbat 0 {vbat}
 iref vdd iref 10u
 
 * drive and load; RF starts after the operating point
-xrf rfinp rfinn rf_drive ratio=2.828 trf=0.05u
+xrf rfinp rfinn rf_drive ratio=2.828 trf=0.05u dbm={drive_dbm}
 rload rfout 0 50
 
 * set level +16 dBm, above full scale at every corner and at 4.2 V, with TXEN high from the start:
