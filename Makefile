@@ -142,7 +142,7 @@ drive: all
 	{ echo "# RF drive range"; echo; echo "Benches drive and maxout, corners $(CORNERS), commit $$commit."; \
 		for part in moved nominal fullscale; do \
 			echo; echo "## $$part"; echo; cat build/signoff/drive/$$part/spec/table.md; \
-			echo; tclsh scripts/run_table.tcl build/drive/$$part.txt $$([ $$part = fullscale ] && echo maxout || echo drive); \
+			echo; tclsh scripts/run_table.tcl build/drive/$$part.txt $$([ $$part = fullscale ] && echo maxout || echo drive) || status=1; \
 			echo; echo '```'; cat build/drive/$$part.txt; echo '```'; \
 		done; \
 	} > build/runs/drive.md; \
@@ -157,7 +157,7 @@ supplies: all
 	signoff sim build/supplies/supplies.toml supplies --corner $(CORNERS) --samples 0 -j 2 \
 		--out build/signoff/supplies > build/supplies/supplies.txt 2>&1 || status=1; \
 	{ echo "# Supply currents"; echo; echo "Bench supplies, corners $(CORNERS), commit $$commit."; \
-		echo; tclsh scripts/run_table.tcl build/supplies/supplies.txt supplies; \
+		echo; tclsh scripts/run_table.tcl build/supplies/supplies.txt supplies || status=1; \
 		echo; echo '```'; cat build/supplies/supplies.txt; echo '```'; \
 	} > build/runs/supplies.md; \
 	echo "build/runs/supplies.md written"; exit $$status
