@@ -48,6 +48,10 @@ The step and maxout benches run the core of the circuit without the logic, with 
 
 The crossover spans 0.72 to 3.33 MHz against the 0.7 to 3.2 MHz planned (0.72 to 3.26 MHz on 7050cf6), and the slowest corner still settles its 3 dB steps in 0.30 us (step bench). Under the simulator's own step control the same steps read up to 18.5% overshoot, so the bench keeps the fixed step.
 
+`make noise` estimates two noise figures from .noise, outside CI (run at all four corners on cdd6f24, detcore extracted). One calibration decision, averaged over its 30 clocks from 4.8 kHz up, carries 13.9 to 15.9 uV rms of vdet - vrep noise, about two thirds of it from the detector core and mostly flicker. Its 3 sigma of at most 0.048 mV added to the 0.188 mV worst residual of the 20-sample set gives at most 0.236 mV against the 0.5 mV limit. The control path puts -139.2 to -143.2 dBc/Hz of AM noise on the output at 20 MHz offset at +10 dBm, mostly from the distributor's output mirror and the biasgens, 12 dB or more above the receive-band noise of the distributed active transformer PA read in 100 kHz (design note on the noise estimates).
+
+`make conditions`, `make supplies` and `make drive` back the application conditions in the datasheet, outside CI, on the core or the whole circuit with detcore extracted. A grounded balun centre tap holds the step rows at ff_cold and costs 3 to 4 degrees of equivalent phase margin. IBIAS may lie from 9.5 to 11.0 uA, VBAT may rise in 1 us or more when it comes before VDD (100 ns when VDD comes first), and each set input presents 4.03 to 5.61 kohm to VCM (design notes on the battery ramp and on the trim step against IBIAS). With EN low the IP draws 0.49 to 0.58 mA from VBAT and 0.70 to 0.83 mA from VDD, because no analog block powers down (design note on EN low as a standby state). At +10 dBm it draws 11.8 to 13.2 mA and 1.07 to 1.34 mA. With the RF drive 3 dB below and above 0 dBm the level error stays within -0.24 to +0.57 dB at every corner, with the logic's levels held and the trim at its reset code.
+
 CPU time is not within its budget of 150 minutes. The run of 7050cf6 printed 243 min 2 s of CPU time (`CI CPU time`, user and system of every process), against 228 min 57 s for ce4d71c and 185 min 53 s for fd11e1e; runs of the same work have spread by 8 to 10% on this machine. The settled level windows (V7) lengthened the loop's holds, and the four loop runs took 100 minutes of wall time in the run of 7050cf6 against 74 in that of ce4d71c. Part of that is paid back: the loop's calibration and startcal run under coarser step ceilings, maxout ends 0.1 us sooner and the step bench starts its burst 0.18 us sooner, which took startcal from 32 to 26 minutes and maxout from 22 to 19. The other bench runs summed 45 minutes in step, 11 in the model bench, 8 in detector, 6 in biasgen and 4 in the flow. The RF benches need their holds for the slowest corner and 12 to 128 points an RF period for their figures, at about 10 ms a time point for the whole core (design note on CI over its CPU budget).
 
 ## Crossed corners
@@ -130,6 +134,8 @@ The project needs the tools of its machine: ngspice 45 with the XSPICE code mode
 | `make loopgain` | 0.5 dB set steps at -10 and +10 dBm at every corner for the loop's crossover and phase margin, outside CI |
 | `make noise` | the decision noise of the calibration and the control path's amplitude noise at 20 MHz offset, estimated from .noise at tt and ss_hot (`NOISE_CORNERS` for others), outside CI; table in `build/runs/noise.md` |
 | `make conditions` | the application conditions outside CI: the step and small-step benches at ff_cold with the balun centre tap grounded beside floating, the trim DAC at IBIAS from -6 to +15% at ff_cold and ss_hot, battery ramps of 100 ns to 10 us in both supply orders at every corner, and the set inputs' resistance; tables in `build/runs/conditions.md` |
+| `make supplies` | the mean VBAT and VDD currents with EN low, with TXEN low after calibration and at +10 dBm, at every corner, outside CI; table in `build/runs/supplies.md` |
+| `make drive` | the level error at +10, 0 and -10 dBm with the RF drive 3 dB below and above 0 dBm, and full scale with it 3 dB low, at every corner, outside CI; table in `build/runs/drive.md` |
 | `make logic` | the self-checking testbench of cal_sar and the reset test in Icarus |
 | `make flow` | cal_sar through the OpenROAD flow, with violations and the worst setup and hold slack of both corners |
 | `make model` | the model bench at tt: block simulations, the fitted model against a closed-loop transistor run and the modelled GSM bursts; prints the model's levels beside the transistors' |
