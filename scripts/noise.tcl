@@ -5,15 +5,19 @@ namespace eval noise {
     variable pi [expr {acos(-1)}]
 }
 
-# ngspice ASCII raw file of one plot, as a dict of vector name to values; -nan reads as nan
-proc noise::read_raw {path} {
+proc noise::read_text {path} {
     if {![file readable $path]} {
         error "noise: no file $path"
     }
     set handle [open $path r]
     set text [read $handle]
     close $handle
-    set lines [split $text \n]
+    return $text
+}
+
+# ngspice ASCII raw file of one plot, as a dict of vector name to values; -nan reads as nan
+proc noise::read_raw {path} {
+    set lines [split [read_text $path] \n]
     set count -1
     set points -1
     set names {}

@@ -17,16 +17,6 @@ proc spectrum {folder name columns} {
     return [lmap index [lrange {0 1 2} 0 [expr {$columns - 1}]] {measure::column $rows $index}]
 }
 
-proc read_text {path} {
-    if {![file readable $path]} {
-        error "noise: no file $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 proc law_path {arguments} {
     if {[llength $arguments] > 1} {
         return [lindex $arguments 1]
@@ -37,7 +27,7 @@ proc law_path {arguments} {
 # figures that a post printed
 proc post_figures {path} {
     set figures [dict create]
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [noise::read_text $path] \n] {
         if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
             dict set figures $name $value
         }
@@ -57,7 +47,7 @@ if {[llength $arguments]} {
 
 switch -- $mode {
     target {
-        lassign [noise::forward_point [noise::forward_law [read_text [lindex $arguments 0]]] $amplitude] current
+        lassign [noise::forward_point [noise::forward_law [noise::read_text [lindex $arguments 0]]] $amplitude] current
         puts [format %.4g $current]
     }
 
@@ -128,9 +118,9 @@ switch -- $mode {
     }
 
     amnoise {
-        set law [noise::forward_law [read_text [law_path $arguments]]]
+        set law [noise::forward_law [noise::read_text [law_path $arguments]]]
         lassign [noise::forward_point $law $amplitude] current gain
-        if {![regexp -line {^control_ua = (\S+)$} [read_text [file join $folder run.log]] -> held]} {
+        if {![regexp -line {^control_ua = (\S+)$} [noise::read_text [file join $folder run.log]] -> held]} {
             error "noise: the run printed no control current"
         }
         if {abs($held * 1e-6 / $current - 1) > 0.01} {
