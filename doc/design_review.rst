@@ -217,9 +217,10 @@ from the sign-off run named in the README unless a run is named here.
        were still to come.
      - major
      - .ci/run prints the CPU time of the whole run beside its wall time.
-       Not met: the clean-clone run of 7050cf6 printed 243 CPU-minutes
-       against 150, after the longer loop holds of V7 (design note on CI
-       over its CPU budget, README).
+       Not met: the clean-clone run of 3311834 printed 256 CPU-minutes
+       against 150 (243 for 7050cf6, after the longer loop holds of V7);
+       four simulations at once in place of eight saved none (design note
+       on CI over its CPU budget, README).
      - the CPU time printed by .ci/run (README)
    * - T4
      - Trim DAC weights made of one instance with m share one mismatch draw.

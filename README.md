@@ -35,7 +35,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the ports, the operat
 
 Corners are tt (3.6 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_cold (4.2 V, -40 C), with the high passive corners at ss and the low ones at ff. Rows with a mismatch set run 20 fixed-seed samples at tt. "Extracted" means that detcore is the extraction of its layout and every other block its schematic, as in every bench of the whole circuit. The full list of what is not met or not built is `signoff/pending`.
 
-The committed datasheet is from the clean-clone CI run of commit 7050cf6 (`bash .ci/run`, 49 min 5 s of wall time and 243 min 2 s of CPU time on 8 cores), which ended with `SIGNOFF PASS detcore` and `SIGNOFF OPEN andpowerloop`. The one binding row open is offset_before_sigma, whose fixed set of 20 mismatch samples reads 2.30 mV against 2.2 mV since the detector fingers were redrawn (design note on the offset sample set). The third harmonic misses its stretch limit at ff_cold (-22.0 dBc), and every other row is met.
+The committed datasheet is from the clean-clone CI run of commit 3311834 (`bash .ci/run`, 79 min 47 s of wall time and 255 min 51 s of CPU time on 8 cores, at most four simulations at once), which ended with `SIGNOFF PASS detcore` and `SIGNOFF PASS andpowerloop`. offset_before_sigma reads 2.04 mV against 2.2 mV since the error amplifier's input pair was enlarged (design note on the offset sample set). The third harmonic misses its stretch limit at ff_cold (-22.0 dBc), and every other row is met.
 
 The step and maxout benches run the core of the circuit without the logic, with the logic's levels after calibration held by the bench and the trim at its reset code (design note on CI over its CPU budget). Maxout starts with the integrator at its rail and the set level above full scale (design note on the full-scale reading). The loop and startcal benches run the logic through d_cosim. `make loopgain` steps the set level by 0.5 dB at -10 and +10 dBm on the core with the logic's levels held, at 16 points an RF period, and reads the crossover from the 63% time and the equivalent phase margin from the overshoot of a second-order loop. Its run in the working tree of 92709c1 (`make loopgain JOBS=2`, detcore extracted), after the error amplifier's input pair was enlarged, gave:
 
@@ -52,7 +52,7 @@ The crossover spans 0.72 to 3.33 MHz against the 0.7 to 3.2 MHz planned (0.72 to
 
 `make conditions`, `make supplies` and `make drive` back the application conditions in the datasheet, outside CI, on the core or the whole circuit with detcore extracted. A grounded balun centre tap holds the step rows at ff_cold and costs 3 to 4 degrees of equivalent phase margin. IBIAS may lie from 9.5 to 11.0 uA, VBAT may rise in 1 us or more when it comes before VDD (100 ns when VDD comes first), and each set input presents 4.03 to 5.61 kohm to VCM (design notes on the battery ramp and on the trim step against IBIAS). With EN low the IP draws 0.49 to 0.58 mA from VBAT and 0.70 to 0.83 mA from VDD, because no analog block powers down (design note on EN low as a standby state). At +10 dBm it draws 11.8 to 13.2 mA and 1.07 to 1.34 mA. With the RF drive 3 dB below and above 0 dBm the level error stays within -0.24 to +0.57 dB at every corner, with the logic's levels held and the trim at its reset code.
 
-CPU time is not within its budget of 150 minutes. The run of 7050cf6 printed 243 min 2 s of CPU time (`CI CPU time`, user and system of every process), against 228 min 57 s for ce4d71c and 185 min 53 s for fd11e1e; runs of the same work have spread by 8 to 10% on this machine. The settled level windows (V7) lengthened the loop's holds, and the four loop runs took 100 minutes of wall time in the run of 7050cf6 against 74 in that of ce4d71c. Part of that is paid back: the loop's calibration and startcal run under coarser step ceilings, maxout ends 0.1 us sooner and the step bench starts its burst 0.18 us sooner, which took startcal from 32 to 26 minutes and maxout from 22 to 19. The other bench runs summed 45 minutes in step, 11 in the model bench, 8 in detector, 6 in biasgen and 4 in the flow. The RF benches need their holds for the slowest corner and 12 to 128 points an RF period for their figures, at about 10 ms a time point for the whole core (design note on CI over its CPU budget).
+CPU time is not within its budget of 150 minutes. The run of 3311834 printed 255 min 51 s of CPU time (`CI CPU time`, user and system of every process), against 243 min 2 s for 7050cf6 and 185 min 53 s for fd11e1e. It ran at most four simulations at once, because eight detector runs at once had taken 41% more CPU time each than one alone and four 13% more, but the whole run did not take less CPU time than at eight and took 80 instead of 49 minutes of wall time. The settled level windows (V7) lengthened the loop's holds, and the four loop runs take about 25 minutes each. The RF benches need their holds for the slowest corner and 12 to 128 points an RF period for their figures, at about 10 ms a time point for the whole core, and the model bench (about 13 CPU-minutes) runs twice, once for its rows and once for its planted fault (design note on CI over its CPU budget).
 
 ## Crossed corners
 

@@ -30,3 +30,5 @@ The clean-clone run of 611a9b4, which carries attempt 3, printed 192 min 36 s of
 The logic's testbench, the flow and the model bench came after attempt 3. The clean-clone run of fd11e1e, which carries them, printed 185 min 53 s of CPU time and 31 min 25 s of wall time on 8 cores. The flow took 2.8 minutes and the model bench 7.5 minutes of it.
 
 The settled level windows of the review of the landed specification (V7) lengthened the loop's holds to 0.95, 0.90, 1.21 and 2.28 us, about 30% more RF time points in each loop run (design note on level errors read from unsettled windows). The same change paid back what the figures allowed: the loop's calibration runs under a 100 ns step ceiling instead of 20 ns (about 7,800 time points before RF instead of 15,100), startcal under 200 ns instead of 100 ns (11% fewer points, figures within 1.1 uV), maxout ends at 0.4 us instead of 0.5 us (figures within 0.01 dB and 1 mV) and the step bench starts its burst 0.18 us sooner (figures within 0.002 dB and 0.002 us). The clean-clone run of 7050cf6 printed 243 min 2 s of CPU time and 49 min 5 s of wall time on 8 cores, against 228 min 57 s for ce4d71c. Its bench runs summed 100 minutes of wall time in the four loop runs (74 in ce4d71c), 45 in step (46), 26 in startcal (32), 19 in maxout (22), 11 in the model bench, 8 in detector and 6 in biasgen, which now drives off through the distributor (3 before). The budget stays unmet.
+
+A further attempt limited `make check` to four simulations at once. Eight runs of the detector bench at tt at once had taken 213 CPU-seconds each against 151 s alone, and four at once 170 s, so the sign-off at eight was thought to pay about 40% for sharing the machine. The clean-clone run of 3311834, which carries that limit, printed 255 min 51 s of CPU time and 79 min 47 s of wall time on 8 cores, against 243 min 2 s and 49 min 5 s for 7050cf6 at eight. The loop runs still took about 25 minutes each, so the heavy benches did not share the machine as the detector runs had, and the limit bought wall time for nothing. It stays in that commit, which CI passed, and is to be taken out again. The run also carries the larger error amplifier pair and the noise and application-condition tests (245 tcltest cases, about 40 s). The model bench takes about 13 CPU-minutes alone at tt (7.6 of them in its closed-loop agreement run at 16 points an RF period and about 2.5 in six modelled bursts in Icarus), and it runs twice, the second time for its planted fault. The budget stays unmet.
