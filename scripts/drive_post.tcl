@@ -19,11 +19,7 @@ foreach {name nominal} $levels {
 measure::say worst_err_db [measure::worst_magnitude $found]
 
 # settled windows: first and last 0.1 us of each window
-set drifts [lmap {name nominal} $levels {
-    lassign [dict get $errors $name] error from to
-    measure::window_drift $series $from $to 0.1e-6
-}]
-measure::say level_window_drift_db [measure::worst_magnitude $drifts]
+measure::say level_window_drift_db [measure::worst_window_drift $series $errors 0.1e-6]
 
 # supply currents while holding +10 dBm
 lassign [dict get $errors err_p10_db] error from to

@@ -20,11 +20,7 @@ foreach name {err_p10_db err_0_db err_m10_db} {
 measure::say worst_err_db [measure::worst_magnitude $main]
 
 # settled windows: first and last 0.1 us of each window
-set drifts [lmap {name nominal} $levels {
-    lassign [dict get $errors $name] error from to
-    measure::window_drift $series $from $to 0.1e-6
-}]
-measure::say level_window_drift_db [measure::worst_magnitude $drifts]
+measure::say level_window_drift_db [measure::worst_window_drift $series $errors 0.1e-6]
 
 # supply power while holding +10 dBm
 lassign [dict get $errors err_p10_db] error from to

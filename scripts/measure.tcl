@@ -492,6 +492,15 @@ proc measure::window_drift {series from to edge} {
     return [expr {[dbm $last] - [dbm $first]}]
 }
 
+# worst drift over the windows that level_errors found, first and last edge of each
+proc measure::worst_window_drift {series errors edge} {
+    set drifts [lmap {name entry} $errors {
+        lassign $entry error from to
+        window_drift $series $from $to $edge
+    }]
+    return [worst_magnitude $drifts]
+}
+
 # linear interpolation of a sampled value
 proc measure::sample_at {times values at} {
     set count [llength $times]

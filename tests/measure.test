@@ -395,6 +395,13 @@ test level-errors-window {each level error is read over the last window of its h
     }
 } -result {{0.48 0.70 1.00} {-0.15 1.50 1.80}}
 
+test worst-window-drift {the worst drift over the windows that level_errors found} -body {
+    lassign [ramped_holds {1.26 0.3} {-0.8 0.0}] series times vset enabled
+    set errors [measure::level_errors $series $times $vset $enabled {high 10 low -10} 0.3e-6]
+    # slopes of -1.2 and +1.0 dB/us, window edges 0.2 us apart, magnitude of the larger
+    format %.2f [measure::worst_window_drift $series $errors 0.1e-6]
+} -result 0.24
+
 test level-errors-disabled {a hold with TXEN low has no level error} -body {
     lassign [ramped_holds {0.3 0.3} {0.0 0.0}] series times vset enabled
     set enabled [lmap t $times {expr {$t >= 0.1e-6 && $t < 0.95e-6 ? 1.8 : 0.0}}]
