@@ -53,8 +53,9 @@ mismatch: all
 	@mkdir -p build/runs
 	$(SIM) startcal comparator --corner tt --samples 20 --out build/signoff/mismatch | tee build/runs/mismatch.txt
 
-# at most four simulations at once: eight runs on eight cores took 41% more CPU time each than one
-# run alone, four took 13% more (detector bench at tt), and the CPU budget is for a two-core machine
+# at most four simulations at once. Eight detector runs at once took 41% more CPU time each than
+# one alone and four 13% more, but the whole sign-off at four used no less CPU time than at eight
+# and took 80 instead of 49 minutes (clean-clone run of 3311834), so this limit is to be taken out
 CHECK_JOBS := $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 
 check: all test
