@@ -38,7 +38,7 @@ A square-law MOS detector on the output is compared with a matched replica that 
 | VBAT | supply | 3.0 to 4.2 V | battery: drivers, combiner centre taps, distributor, bias generators |
 | VDD | supply | 1.8 V | control: detector, trim DAC, error amplifier, comparator, logic |
 | VSS | ground | | the one ground |
-| RFINP, RFINN | input | 0 dBm | differential drive from a 50 ohm source through a balun |
+| RFINP, RFINN | input | 0 dBm | differential drive from a 50 ohm source through a 1:2.83 balun (400 ohm differential, 200 ohm a side) |
 | RFOUT | output | up to +10 dBm set, full scale in the table below | single-ended into 50 ohm |
 | VSETP, VSETN | input | 0 to 1.0 V differential | set level, P = 10 dBm + 20 log10((VSETP - VSETN) / 1 V), common mode at VCM |
 | VCM | output | about 0.6 V | detector bias, the common-mode reference of the set-level source |
@@ -60,24 +60,27 @@ Each set input presents a resistance to VCM, 4.81 kohm at tt (4.03 kohm at ff_co
 | control supply, VDD | | 1.8 | | V |
 | temperature | -40 | 27 | 85 | C |
 | carrier | | 900 | | MHz |
-| RF drive, differential from 50 ohm | -3 | 0 | +3 | dBm |
+| RF drive, from 50 ohm through the 1:2.83 balun | -3 | 0 | +3 | dBm |
 | load at RFOUT | | 50 | | ohm |
 | reference current, IBIAS | 9.5 | 10 | 11.0 | uA |
 | VBAT rise time from 0 V, VBAT before VDD | 1 | | | us |
 | VBAT rise time from 0 V, VDD before VBAT | 0.1 | | | us |
 | RF balun centre tap | floating or grounded | | | |
 | calibration clock, CLK | | 1 | | MHz |
+| CLK rise and fall time, co-simulated top level | | 2 | 2 | ns |
 | set level | -15 | | +10 | dBm |
 
 VDD is held at 1.8 V in every run. The corners below combine process, passives, temperature and battery.
+
+The co-simulated top level takes CLK through an input bridge with thresholds at 0.6 and 1.2 V, so it needs CLK edges of 2 ns or less, as the benches use. Slower edges let the input bridge pass an unknown state to the logic, and with 5 ns and 10 ns edges ngspice was seen to stop with a time reversal in the Icarus shim.
 
 The trim step scales with IBIAS. With IBIAS from 9.5 to 11.0 uA it stays within its 0.3 to 0.5 mV at every corner, at 0.3001 mV with 9.5 uA at ff_cold and 0.4867 mV with 11.0 uA at ss_hot. It reads 0.297 mV at 9.4 uA (ff_cold) and 0.5085 mV at 11.5 uA (ss_hot).
 
 The driver gates stay under the 300 mV of startup_driver_gate when VBAT rises from 0 V in 1 us or more with VBAT applied before VDD (266 mV at 1 us and 319 mV at 500 ns, ff_cold), and in 100 ns or more with VDD applied first (219 mV at 100 ns, ff_cold). Every 10 us ramp holds 141 mV or less in both orders at the four corners.
 
-The RF drive may come through a balun with its centre tap floating or grounded. With the tap grounded the source loads the drivers' common mode. At ff_cold, the corner of the highest loop crossover, the 3 dB steps then settle in 0.063 us to +10 dBm and 0.073 us to -10 dBm, with 0.11 and 0.24 dB of overshoot against 0.03 dB with the tap floating. The 0.5 dB small steps read 2.65 MHz and 58.4 degrees of equivalent phase margin at -10 dBm and 3.05 MHz and 62.0 degrees at +10 dBm with the tap grounded, against 2.65 MHz and 62.0 degrees and 3.33 MHz and 64.9 degrees with it floating.
+The RF drive comes through the 1:2.83 balun with its centre tap floating or grounded. Every figure is for this ratio. With a 1:1 balun the gates see less drive, and the 3 dB step down from +10 dBm at ss_hot was seen to miss 0.5 us. With the tap grounded the source loads the drivers' common mode. At ff_cold, the corner of the highest loop crossover, the 3 dB steps then settle in 0.063 us to +10 dBm and 0.073 us to -10 dBm, with 0.11 and 0.24 dB of overshoot against 0.03 dB with the tap floating. The 0.5 dB small steps read 2.65 MHz and 58.4 degrees of equivalent phase margin at -10 dBm and 3.05 MHz and 62.0 degrees at +10 dBm with the tap grounded, against 2.65 MHz and 62.0 degrees and 3.33 MHz and 64.9 degrees with it floating.
 
-These conditions are from `make conditions` on 5a316f8 and 82dae80 (the circuit of this datasheet, detcore extracted and every other block its schematic), outside CI.
+The IBIAS, VBAT ramp and centre-tap figures are from `make conditions` on 5a316f8 and 82dae80 (the circuit of this datasheet, detcore extracted and every other block its schematic), outside CI. No target of the project runs the 1:1 balun or the slower CLK edges.
 
 | corner | process | temperature (C) | resistors and capacitors | VDD (V) | VBAT (V) |
 |---|---|---|---|---|---|
